@@ -1,0 +1,19 @@
+CELLS := clkbuf doubler vppcap divider comparator shifter driver
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists rtl clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(XSCHEM_HOME)/.xschem build/netlist
+	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
