@@ -4,7 +4,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl clean
+.PHONY: all netlists rtl test clean
 
 all: netlists rtl
 
@@ -14,6 +14,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(XSCHEM_HOME)/.xschem build/netlist
 	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s sequencer -o $@ $^
+
+test:
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf build

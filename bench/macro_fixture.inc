@@ -1,0 +1,26 @@
+* Huarail whole-circuit fixture
+
+* SUPPLIES
+* The sequencer has its own source so its current can be told apart.
+vdd vdd 0 pwl(0 0 200n {vdd})
+vddseq vddseq 0 pwl(0 0 200n {vdd})
+vddx vddx 0 pwl(0 0 200n {vdd})
+
+* STIMULUS
+* Pulse sources through kit buffers on the bench's own supply give the ports real edges.
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk} {nclk})
+vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
+xclk clk clk_src vddx 0 sg13g2_buf_4
+xpd pd pd_src vddx 0 sg13g2_buf_1
+xrst rst_n rst_src vddx 0 sg13g2_buf_1
+vref vref_src 0 pwl(0 0 200n 0.6)
+rref vref_src vref 10k
+ibias 0 ibias 100n
+rbias ibias 0 100meg
+
+* MACRO AND LOADS
+xdut vdd vddseq 0 clk pd rst_n vref ibias vpp gate ready timeout huarail
+iload vpp 0 {iload}
+cgate gate 0 10p
+cready ready 0 20f
+ctimeout timeout 0 20f

@@ -1,0 +1,146 @@
+"""Figures of the whole-circuit benches, read from the waveforms that their decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILE
+
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line names no time column")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: expected {len(header)} columns in every row")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return data[:, 0], {name: columns[name.lower()] for name in names}
+
+
+# EDGES
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level going up ("rise") or down ("fall"), interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is rise or fall, not {edge!r}")
+    above = value > level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    start, end = value[index], value[index + 1]
+    return time[index] + (level - start) / (end - start) * (time[index + 1] - time[index])
+
+
+def first_after(times, start, what):
+    later = times[times > start]
+    if not len(later):
+        raise MeasureError(f"no {what} after {start * 1e6:.3f} us")
+    return later[0]
+
+
+def average(time, value, start, stop):
+    """Mean of value over [start, stop], trapezoidal."""
+    if not start < stop:
+        raise MeasureError(f"empty window {start} to {stop}")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+# BENCH FIGURES
+
+def wake(time, waves, vdd):
+    release = first_after(crossings(time, waves["pd"], vdd / 2, "fall"), time[0], "PD release")
+    gate_final = waves["gate"][-1]
+    gate_up = first_after(crossings(time, waves["gate"], 0.9 * gate_final, "rise"), release, "GATE at 90% of final")
+    ready_up = first_after(crossings(time, waves["ready"], vdd / 2, "rise"), release, "READY")
+    after = time >= release
+    return {
+        "wake_time_us": (gate_up - release) * 1e6,
+        "gate_final_v": gate_final,
+        "vpp_peak_v": waves["vpp"][after].max(),
+        "ready_time_us": (ready_up - release) * 1e6,
+    }
+
+
+def hold(time, waves, vdd):
+    """VPP window and VDD current over whole hold cycles. A cycle runs from one burst start to the next."""
+    ready_up = first_after(crossings(time, waves["ready"], vdd / 2, "rise"), time[0], "READY")
+    starts = crossings(time, waves["vpp_ok"], vdd / 2, "fall")
+    starts = starts[starts > ready_up][:3]
+    figures = {"hold_cycles": max(len(starts) - 1, 0)}
+    window = time >= ready_up
+    figures["vpp_min_v"] = waves["vpp"][window].min()
+    figures["vpp_max_v"] = waves["vpp"][window].max()
+    if len(starts) == 3:
+        supply = -(waves["i(vdd)"] + waves["i(vddseq)"])
+        figures["ivdd_hold_ua"] = average(time, supply, starts[0], starts[2]) * 1e6
+    return figures
+
+
+def powerdown(time, waves, vdd, settle):
+    """Mean supply currents from settle seconds after PD rises to the end of the run."""
+    down = first_after(crossings(time, waves["pd"], vdd / 2, "rise"), time[0], "PD rising")
+    if down + settle >= time[-1]:
+        raise MeasureError("the run ends before power-down has settled")
+    return {
+        "ivdd_pd_na": average(time, -waves["i(vdd)"], down + settle, time[-1]) * 1e9,
+        "iseq_pd_na": average(time, -waves["i(vddseq)"], down + settle, time[-1]) * 1e9,
+    }
+
+
+BENCHES = {
+    "wake": (wake, ["pd", "gate", "vpp", "ready"]),
+    "hold": (hold, ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
+    "powerdown": (powerdown, ["pd", "i(vdd)", "i(vddseq)"]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--file", help="waveform file (default: BENCH.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--settle-us", type=float, default=4.0)
+    args = parser.parse_args(argv)
+
+    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    path = args.file or Path(os.environ["SIGNOFF_DIR"]) / f"{args.bench}.txt"
+    function, names = BENCHES[args.bench]
+    extra = {"settle": args.settle_us * 1e-6} if args.bench == "powerdown" else {}
+    try:
+        time, waves = read_waveforms(path, names)
+        figures = function(time, waves, vdd, **extra)
+    except MeasureError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+* Huarail top level
+
+.subckt huarail VDD VDDSEQ VSS CLK PD RST_N VREF IBIAS VPP GATE READY TIMEOUT
+
+* SEQUENCER
+* The RTL runs in Icarus behind bridges, and kit buffers on the sequencer's own supply
+* give the analog blocks real edges.
+aseq_in [CLK RST_N PD vpp_ok] [clk_d rst_n_d pd_d vpp_ok_d] huarail_in
+aseq [clk_d rst_n_d pd_d vpp_ok_d] [bias_en_d div_en_d pump_en_d boost_d gate_en_d ready_d timeout_d] huarail_sequencer
+aseq_out [bias_en_d div_en_d pump_en_d boost_d gate_en_d ready_d timeout_d]
++ [bias_en_a div_en_a pump_en_a boost_a gate_en_a ready_a timeout_a] huarail_out
+.model huarail_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+.model huarail_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+.model huarail_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
+
+xbuf_bias bias_en bias_en_a VDDSEQ VSS sg13g2_buf_1
+xbuf_div div_en div_en_a VDDSEQ VSS sg13g2_buf_1
+xbuf_pump pump_en pump_en_a VDDSEQ VSS sg13g2_buf_1
+xbuf_boost boost boost_a VDDSEQ VSS sg13g2_buf_1
+xbuf_gate gate_en gate_en_a VDDSEQ VSS sg13g2_buf_1
+xbuf_ready READY ready_a VDDSEQ VSS sg13g2_buf_2
+xbuf_timeout TIMEOUT timeout_a VDDSEQ VSS sg13g2_buf_2
+
+* PUMP
+xclkbuf CLK pump_en vpp_ok boost ph1h ph2h ph1b ph2b VDD VSS clkbuf
+xhold ph1h ph2h VPP VDD VSS doubler cfly=0.5p
+xboost1 ph1b ph2b VPP VDD VSS doubler cfly=1p
+xboost2 ph1b ph2b VPP VDD VSS doubler cfly=1p
+xboost3 ph1b ph2b VPP VDD VSS doubler cfly=1p
+xreservoir VPP VSS vppcap
+
+* DETECTOR
+xshift_div div_en div_on div_enb VDD VPP VSS shifter
+xdivider VPP div_enb tap VSS divider
+xcomparator tap VREF IBIAS bias_en vpp_ok VDD VSS comparator
+
+* GATE PATH
+xshift_gate gate_en gate_drive gate_driveb VDD VPP VSS shifter
+xdriver gate_drive GATE VPP VSS driver
+
+.ends huarail

@@ -1,0 +1,128 @@
+// Directed cases of the sequencer's clock gate, timeout and comparator proof.
+`timescale 1ns / 1ps
+
+module sequencer_cases;
+
+  logic clk = 0, rst_n = 0, pd = 1, vpp_ok = 0;
+  logic bias_en, div_en, pump_en, boost, gate_en, ready, timeout;
+  int failures = 0;
+  int checks = 0;
+
+  sequencer dut (.*);
+
+  always #25 clk = !clk;
+
+  // STAND-IN FOR THE ANALOG LOOP
+  // level is the rail, which the pump raises, the load lowers and the gate's charge share cuts to 6/7.
+  // vpp_ok reads it with hysteresis, and reads 0 while the divider is open.
+  int level = 0;
+  bit stuck_low = 0, stuck_high = 0;
+  logic gate_last = 0;
+  always @(posedge clk) begin
+    gate_last <= gate_en;
+    if (gate_en && !gate_last) level <= level * 6 / 7;
+    else if (pump_en && !vpp_ok) level <= level + (boost ? 8 : 2);
+    else if (level > 0) level <= level - 1;
+  end
+  always @(negedge clk) begin
+    if (stuck_low) vpp_ok <= 0;
+    else if (stuck_high) vpp_ok <= bias_en;
+    else if (!bias_en || !div_en) vpp_ok <= 0;
+    else if (level >= 200) vpp_ok <= 1;
+    else if (level <= 180) vpp_ok <= 0;
+  end
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %0t ns: %s", $time, what);
+    end
+  endtask
+
+  task automatic wait_cycles(input int cycles);
+    repeat (cycles) @(posedge clk);
+  endtask
+
+  task automatic wait_ready(input int limit, output bit seen);
+    seen = 0;
+    for (int cycle = 0; cycle < limit && !seen; cycle++) begin
+      @(posedge clk);
+      seen = ready;
+    end
+  endtask
+
+  bit seen;
+
+  initial begin
+    // RESET WITH PD ALREADY LOW
+    pd = 0;
+    wait_cycles(3);
+    rst_n = 1;
+    wait_ready(256, seen);
+    check(seen, "wake after reset released with PD low");
+    check(gate_en && pump_en && !boost && !timeout, "ON outputs");
+
+    // SHORT PD PULSE IN ON
+    #10 pd = 1;
+    wait_cycles(4);
+    check(!ready && !gate_en, "READY and gate_en low within 4 cycles of PD");
+    wait_cycles(2);
+    pd = 0;
+    wait_ready(300, seen);
+    check(seen, "re-wake after a 6-cycle PD pulse");
+
+    // NORMAL POWER-DOWN AND WAKE
+    pd = 1;
+    wait_cycles(20);
+    check(!bias_en && !div_en && !pump_en && !gate_en, "OFF after DRAIN");
+    #1000 pd = 0;
+    wait_ready(300, seen);
+    check(seen, "wake from OFF");
+
+    // VPP_OK STUCK LOW
+    pd = 1;
+    wait_cycles(20);
+    stuck_low = 1;
+    pd = 0;
+    wait_cycles(270);
+    check(timeout && !pump_en && !gate_en && !ready, "timeout with vpp_ok stuck low");
+    wait_cycles(50);
+    check(timeout && !bias_en, "timeout holds in OFF while PD stays low");
+    stuck_low = 0;
+    pd = 1;
+    wait_cycles(4);
+    check(!timeout, "PD clears TIMEOUT");
+    pd = 0;
+    wait_ready(300, seen);
+    check(seen, "wake after timeout cleared");
+
+    // VPP_OK STUCK HIGH
+    pd = 1;
+    wait_cycles(20);
+    stuck_high = 1;
+    pd = 0;
+    wait_cycles(270);
+    check(timeout && !ready && !gate_en, "timeout with vpp_ok stuck high");
+    stuck_high = 0;
+    pd = 1;
+    wait_cycles(4);
+    pd = 0;
+    wait_ready(300, seen);
+    check(seen, "wake after stuck-high case");
+
+    // RE-WAKE WITH VPP STILL CHARGED
+    // The charge share at CONNECT leaves the rail above the lower threshold, so no
+    // rising vpp_ok follows there.
+    pd = 1;
+    wait_cycles(10);
+    @(negedge clk) level = 260;
+    pd = 0;
+    wait_ready(300, seen);
+    check(seen && !timeout, "re-wake with the rail still charged");
+
+    $display("%0d passed, %0d failed", checks - failures, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,148 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+VDD = 1.2
+
+
+def write(path, time, columns):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+def step(time, at, low, high, width=1e-9):
+    return low + (high - low) * np.clip((time - at) / width, 0, 1)
+
+
+# CROSSINGS
+
+def test_crossing_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.crossings(time, np.array([0.0, 1.0, 0.0]), 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(time, np.array([0.0, 1.0, 0.0]), 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_crossing_rejects_unknown_edge():
+    with pytest.raises(ValueError):
+        measure.crossings(np.arange(3.0), np.arange(3.0), 1, "both")
+
+
+# WAKE
+
+def wake_waves(release, gate_at, gate_rise, final=2.5):
+    time = np.linspace(0, 20e-6, 20001)
+    pd = step(time, release, VDD, 0)
+    gate = final * np.clip((time - gate_at) / gate_rise, 0, 1)
+    ready = step(time, gate_at + 3e-6, 0, VDD)
+    vpp = np.where(time > 1e-6, 2.9, 0.0)
+    return time, {"pd": pd, "gate": gate, "vpp": vpp, "ready": ready}
+
+
+def test_wake_known_answer():
+    time, waves = wake_waves(release=1e-6, gate_at=3e-6, gate_rise=1e-6)
+    figures = measure.wake(time, waves, VDD)
+    assert figures["wake_time_us"] == pytest.approx(2.9, abs=0.01)
+    assert figures["gate_final_v"] == pytest.approx(2.5)
+    assert figures["ready_time_us"] == pytest.approx(5.0, abs=0.01)
+    assert figures["vpp_peak_v"] == pytest.approx(2.9)
+
+
+def test_wake_counts_from_release_not_from_zero():
+    early = measure.wake(*wake_waves(release=1e-6, gate_at=3e-6, gate_rise=1e-6), VDD)
+    late = measure.wake(*wake_waves(release=2e-6, gate_at=3e-6, gate_rise=1e-6), VDD)
+    assert early["wake_time_us"] - late["wake_time_us"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_wake_without_gate_fails():
+    time, waves = wake_waves(release=1e-6, gate_at=3e-6, gate_rise=1e-6)
+    waves["gate"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(time, waves, VDD)
+
+
+# HOLD
+
+def hold_waves(burst_starts, current_before, current_after, change_at):
+    time = np.linspace(0, 80e-6, 80001)
+    ready = step(time, 5e-6, 0, VDD)
+    vpp_ok = np.full_like(time, VDD)
+    for start in burst_starts:
+        vpp_ok = np.minimum(vpp_ok, np.where((time > start) & (time < start + 0.3e-6), 0.0, VDD))
+    vpp = 2.45 + 0.02 * np.sin(time * 2e5)
+    vpp[time < 5e-6] = 2.9
+    vpp[(time > 30e-6) & (time < 30.01e-6)] = 2.31
+    supply = np.where(time < change_at, current_before, current_after)
+    return time, {"ready": ready, "vpp_ok": vpp_ok, "vpp": vpp, "i(vdd)": -0.75 * supply, "i(vddseq)": -0.25 * supply}
+
+
+def test_hold_averages_between_first_and_third_burst():
+    time, waves = hold_waves([2e-6, 10e-6, 30e-6, 50e-6, 70e-6], 2e-6, 4e-6, change_at=30e-6)
+    figures = measure.hold(time, waves, VDD)
+    assert figures["hold_cycles"] == 2
+    assert figures["ivdd_hold_ua"] == pytest.approx((2 * 20 + 4 * 20) / 40, rel=2e-3)
+    assert figures["vpp_min_v"] == pytest.approx(2.31)
+    assert figures["vpp_max_v"] == pytest.approx(2.47, abs=1e-3)
+
+
+def test_hold_current_in_both_orders():
+    low_first = measure.hold(*hold_waves([10e-6, 30e-6, 50e-6], 1e-6, 3e-6, change_at=30e-6), VDD)
+    high_first = measure.hold(*hold_waves([10e-6, 30e-6, 50e-6], 3e-6, 1e-6, change_at=30e-6), VDD)
+    assert low_first["ivdd_hold_ua"] == pytest.approx(2.0, rel=2e-3)
+    assert high_first["ivdd_hold_ua"] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_hold_with_too_few_bursts_gives_no_current():
+    figures = measure.hold(*hold_waves([10e-6, 30e-6], 1e-6, 1e-6, change_at=0), VDD)
+    assert figures["hold_cycles"] == 1
+    assert "ivdd_hold_ua" not in figures
+
+
+# POWER-DOWN
+
+def test_powerdown_known_answer():
+    time = np.linspace(0, 20e-6, 2001)
+    pd = step(time, 10e-6, 0, VDD)
+    ivdd = np.where(time < 12e-6, 5e-6, 150e-9)
+    figures = measure.powerdown(time, {"pd": pd, "i(vdd)": -ivdd, "i(vddseq)": -np.full_like(time, 3e-9)}, VDD, 4e-6)
+    assert figures["ivdd_pd_na"] == pytest.approx(150, rel=1e-3)
+    assert figures["iseq_pd_na"] == pytest.approx(3, rel=1e-3)
+
+
+def test_powerdown_needs_settled_window():
+    time = np.linspace(0, 12e-6, 1201)
+    pd = step(time, 10e-6, 0, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(time, {"pd": pd, "i(vdd)": -np.ones_like(time), "i(vddseq)": -np.ones_like(time)}, VDD, 4e-6)
+
+
+# FILES
+
+def test_file_round_trip_and_command(tmp_path, capsys):
+    time, waves = wake_waves(release=1e-6, gate_at=3e-6, gate_rise=1e-6)
+    path = write(tmp_path / "wake.txt", time, {"v(pd)": waves["pd"], "pd": waves["pd"], "gate": waves["gate"],
+                                                "vpp": waves["vpp"], "ready": waves["ready"]})
+    assert measure.main(["wake", "--file", str(path), "--vdd", "1.2"]) == 0
+    assert "wake_time_us = 2.8995\n" in capsys.readouterr().out
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["wake", "--file", str(tmp_path / "none.txt"), "--vdd", "1.2"]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wake.txt"
+    path.write_text("time pd gate vpp ready\n0 1.2 0 0 0\n1e-9 1.2 zero 0 0\n")
+    assert measure.main(["wake", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    time, waves = wake_waves(release=1e-6, gate_at=3e-6, gate_rise=1e-6)
+    path = write(tmp_path / "wake.txt", time, {"pd": waves["pd"], "gate": waves["gate"], "vpp": waves["vpp"]})
+    assert measure.main(["wake", "--file", str(path), "--vdd", "1.2"]) == 1
