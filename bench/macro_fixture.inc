@@ -15,12 +15,15 @@ xpd pd pd_src vddx 0 sg13g2_buf_1
 xrst rst_n rst_src vddx 0 sg13g2_buf_1
 vref vref_src 0 pwl(0 0 200n 0.6)
 rref vref_src vref 10k
-ibias 0 ibias 100n
-rbias ibias 0 100meg
+* IBIAS comes from a PMOS mirror on the bench supply, so the pin never rises above VDD
+* while the macro's bias switch is open.
+iref bias_ref 0 100n
+xbias_ref bias_ref bias_ref vddx vddx sg13_lv_pmos w=2u l=4u ng=1 m=1
+xbias_out ibias bias_ref vddx vddx sg13_lv_pmos w=2u l=4u ng=1 m=1
 
 * MACRO AND LOADS
 xdut vdd vddseq 0 clk pd rst_n vref ibias vpp gate ready timeout huarail
-iload vpp 0 {iload}
+iload vpp 0 pwl(0 0 200n {iload})
 cgate gate 0 10p
 cready ready 0 20f
 ctimeout timeout 0 20f

@@ -4,12 +4,13 @@
 
 * SEQUENCER
 * The RTL runs in Icarus behind bridges, and kit buffers on the sequencer's own supply
-* give the analog blocks real edges.
+* give the analog blocks real edges. The input bridge has one threshold, because an
+* unknown level between two thresholds gives Icarus two posedges for one clock edge.
 aseq_in [CLK RST_N PD vpp_ok] [clk_d rst_n_d pd_d vpp_ok_d] huarail_in
 aseq [clk_d rst_n_d pd_d vpp_ok_d] [bias_en_d div_en_d pump_en_d boost_d gate_en_d ready_d timeout_d] huarail_sequencer
 aseq_out [bias_en_d div_en_d pump_en_d boost_d gate_en_d ready_d timeout_d]
 + [bias_en_a div_en_a pump_en_a boost_a gate_en_a ready_a timeout_a] huarail_out
-.model huarail_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+.model huarail_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model huarail_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 .model huarail_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 

@@ -1,0 +1,40 @@
+Design notes
+============
+
+These notes keep each design failure met while building the circuit, with its cause and the fix taken. Figures name the run that gave them. ``signoff sim signoff/huarail.toml BENCH --corner CORNER`` is written as *BENCH at CORNER*.
+
+Pump
+----
+
+- **Isolated well forward-biased at power-up.** The n-isolation of each doubler stage was first tied to the stage output. During power-up the output lags the input, so the p-well to n-isolation junction was forward-biased, and the kit's ``isolbox`` model stopped ngspice with "timestep too small" above about 0.35 V. We tie each n-isolation to its own p-well, the stage input, which never sits below it.
+- **isolbox breakdown term.** ngspice does not evaluate the ``.if`` of the ``isolbox`` model on subcircuit parameters and takes the branch whose breakdown voltage holds ln(xd), with xd = 0 by default. Every ``isolbox`` instance therefore sets ``xd=0.6u``.
+- **Stage input below VSS.** At the first clock edges the second-stage input dipped below VSS, and the n-isolation to substrate junction stopped the run once forward-biased past about 0.25 V. Precharge hv NMOS devices now hold the inner node and VOUT at VDD less a threshold before pumping. They are off in operation.
+- **Solver stops on the shorted p-well junction.** With the p-well and n-isolation tied together the run still stopped at typical at 1.85 us. ``rshunt=1e12`` is set for every simulation in the configuration's ``spice.options``. It adds 1 pA/V on each node, which is far below every current that a row judges.
+- **Load from t = 0.** A 1 uA sink on VPP with VDD still at 0 V pulled VPP and the inner nodes to about -2 V. Every bench ramps the VPP sink with the supply, as a real load can't pull VPP below VSS.
+- **Sleep switch too small.** At 200 um the switched rail of the clock buffer dipped 0.35 V on the boost edges, and the phase rise time was 3.2 ns. The switch is 600 um wide, and the clock buffer's power-down current is still 11 nA at fast_hot (scratch deck with the final switch), against a 40 nA budget.
+- **Dead time costs open-circuit voltage.** While both phases are low, the cross-coupled PMOS conducts from the output back into both flying nodes. In one unit the open ratio fell from 2.894 at 0.5 ns of dead time to 2.817 at 4 ns. The dead time is about 2 ns, and the PMOS switches were narrowed from 6 to 4 um per pF. This raised open_ratio at fast_hot from 2.848 to 2.863 (*pump at fast_hot*).
+
+Detector
+--------
+
+- **Loop delay of 460 to 490 ns.** The comparator latch first used 8 to 10 um2 PMOS loads with a cross-to-load ratio of only 1.25, so its high node slewed about 0.25 V on a small excess current. Loads of 2 um2, a narrow 6/6 um input pair, 2 fF of latch wiring, a three-unit tail and a single-sided output stage with a 25 nA sink give 201 ns at fast_hot (*comparator at fast_hot*).
+- **Tap error after the 0.43 V step.** A 10 um top switch dropped 50 mV while about 80 uA flowed into the speed-up capacitors. The switch is 30 um wide. It adds about 60 fF of gate to the shifter that drives ENB.
+- **Slow residual after a ramp.** The lower speed-up capacitor was first sized to null the error during the ramp, which left a -1.6 mV residual that decayed over about 20 us. It is now 24 fF smaller, at the static charge-division value. At slow_cold, where the MIM capacitance is higher, +1.3 mV remains with a time constant of about 25 us.
+- **rhigh sheet value.** The xschem symbol's formula gives 2957 ohm/um at 0.5 um width, but the model takes the 0.04 um width correction twice and gives 3238 ohm/um. The segments were sized from simulation, not from the symbol.
+- **Leakage of long lv NMOS.** At fast, 85 C, an lv NMOS with L of 0.3 um or more leaks about 10 nA per um of width, against 1.9 nA at 0.13 um. Every NMOS that is off in power-down is minimum length, and a PMOS header cuts off the latch.
+- **IBIAS pin with the bias switch open.** An ideal 100 nA source drove the pin to 3.8 V, onto a thin-oxide gate. The benches feed IBIAS from a PMOS mirror on their own supply, so the pin stays below VDD. The system's bias generator must have the same compliance.
+- **Tail current higher than designed.** In weak inversion the tail mirror gives about 340 nA instead of 300 nA, because its drain voltage differs from the diode's. It is counted in ``ivdd_ua`` and left as is.
+
+Level shifter and driver
+------------------------
+
+- **Slow rise at high VDD and low VPP.** With a 2 um blocking PMOS the delay was 5.27 ns at ss, 0 C, VDD 1.32 V, VPP 2.3 V. The restore pair holds the blocking gate at VDD during pull-up, which leaves only about 1 V of gate drive. The blocking PMOS is 4 um and the bootstrap capacitor 5 um by 5 um, which gives 3.75 ns.
+- **A wider cross-coupled PMOS breaks the ratio.** At 1 um the rise was faster, but against the unblocked pull-up at 3.0 V, slow, 0 C, OUTB fell only to 1.36 V, because the hv NMOS with a 1.08 V gate saturates. The pair stays at 0.5 um, and 0.7 um is the edge.
+- **Measures voided by a control block.** With a ``.control`` block in the shifter deck, the ``.meas ... param`` lines failed. The shifter deck has no control block.
+- **Run time of the shifter deck.** With the 0.1 ns print step as the largest step the run took ten times longer. A 5 ns largest step gives the same figures.
+
+Sequencer and top level
+-----------------------
+
+- **Sequencer counted twice as fast in the macro.** In the first whole-circuit wake, SETTLE lasted 8 cycles and CONNECT 8 instead of 16, and READY rose with VPP at 2.25 V after the charge share. The input bridge had two thresholds, so every clock edge passed through an unknown level and Icarus saw two posedges. The bridge now has a single threshold at VDD/2. The directed RTL cases could not show this, so it is checked in the wake waveforms.
+- **Run time of the whole circuit.** The kit buffers and bridges bring XSPICE devices into the deck, and ngspice then cuts ``trtol`` from 7 to 1. ``xtrtol=7`` restores it. A 5 us wake at typical took 163 s of CPU before and 100 s after, and VPP and GATE moved by less than 2 mV. ``reltol=1e-3`` and KLU were both tried and stopped on the ``isolbox`` junction.

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VPP dir=inout}
+L 4 -100 -40 -80 -40 {}
+T {VPP} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=ENB dir=in}
+L 4 -100 0 -80 0 {}
+T {ENB} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=TAP dir=out}
+L 4 100 -40 80 -40 {}
+T {TAP} 75 -46 0 1 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
+L 4 -100 40 -80 40 {}
+T {VSS} -75 34 0 0 0.2 0.2 {}
+T {@symname} -80 85 0 0 0.2 0.2 {}
+T {@name} -80 -100 0 0 0.2 0.2 {}
