@@ -102,8 +102,9 @@ def hold(time, waves, vdd):
 
 
 def powerdown(time, waves, vdd, settle):
-    """Mean supply currents from settle seconds after PD rises to the end of the run."""
-    down = first_after(crossings(time, waves["pd"], vdd / 2, "rise"), time[0], "PD rising")
+    """Mean supply currents from settle seconds after PD rises again, past the wake, to the end of the run."""
+    release = first_after(crossings(time, waves["pd"], vdd / 2, "fall"), time[0], "PD release")
+    down = first_after(crossings(time, waves["pd"], vdd / 2, "rise"), release, "PD rising after the wake")
     if down + settle >= time[-1]:
         raise MeasureError("the run ends before power-down has settled")
     return {

@@ -9,7 +9,7 @@ Pump
 - **Isolated well forward-biased at power-up.** The n-isolation of each doubler stage was first tied to the stage output. During power-up the output lags the input, so the p-well to n-isolation junction was forward-biased, and the kit's ``isolbox`` model stopped ngspice with "timestep too small" above about 0.35 V. We tie each n-isolation to its own p-well, the stage input, which never sits below it.
 - **isolbox breakdown term.** ngspice does not evaluate the ``.if`` of the ``isolbox`` model on subcircuit parameters and takes the branch whose breakdown voltage holds ln(xd), with xd = 0 by default. Every ``isolbox`` instance therefore sets ``xd=0.6u``.
 - **Stage input below VSS.** At the first clock edges the second-stage input dipped below VSS, and the n-isolation to substrate junction stopped the run once forward-biased past about 0.25 V. Precharge hv NMOS devices now hold the inner node and VOUT at VDD less a threshold before pumping. They are off in operation.
-- **Solver stops on the shorted p-well junction.** With the p-well and n-isolation tied together the run still stopped at typical at 1.85 us. ``rshunt=1e12`` is set for every simulation in the configuration's ``spice.options``. It adds 1 pA/V on each node, which is far below every current that a row judges.
+- **Solver stops on the shorted p-well junction.** With the p-well and n-isolation tied together the pump bench still stopped at typical at 1.85 us. ``rshunt=1e12`` is set for every simulation in the configuration's ``spice.options``. It adds 1 pA/V on each node, which is far below every current that a row judges.
 - **Load from t = 0.** A 1 uA sink on VPP with VDD still at 0 V pulled VPP and the inner nodes to about -2 V. Every bench ramps the VPP sink with the supply, as a real load can't pull VPP below VSS.
 - **Sleep switch too small.** At 200 um the switched rail of the clock buffer dipped 0.35 V on the boost edges, and the phase rise time was 3.2 ns. The switch is 600 um wide, and the clock buffer's power-down current is still 11 nA at fast_hot (scratch deck with the final switch), against a 40 nA budget.
 - **Dead time costs open-circuit voltage.** While both phases are low, the cross-coupled PMOS conducts from the output back into both flying nodes. In one unit the open ratio fell from 2.894 at 0.5 ns of dead time to 2.817 at 4 ns. The dead time is about 2 ns, and the PMOS switches were narrowed from 6 to 4 um per pF. This raised open_ratio at fast_hot from 2.848 to 2.863 (*pump at fast_hot*).
@@ -37,4 +37,6 @@ Sequencer and top level
 -----------------------
 
 - **Sequencer counted twice as fast in the macro.** In the first whole-circuit wake, SETTLE lasted 8 cycles and CONNECT 8 instead of 16, and READY rose with VPP at 2.25 V after the charge share. The input bridge had two thresholds, so every clock edge passed through an unknown level and Icarus saw two posedges. The bridge now has a single threshold at VDD/2. The directed RTL cases could not show this, so it is checked in the wake waveforms.
+- **Time step collapse at the end of RAMP.** The whole-circuit runs stopped with "timestep too small" at the moment vpp_ok switched (3.74 us in the wake at typical, 3.10 us in power-down at fast_hot, 26 us in hold at 100 nA). ngspice named an ``isolbox`` diode of the hold unit, but the run stopped at the same place with every ``isolbox`` removed. The cause was the sequencer's input bridge. Its single threshold sat on the comparator's slow output edge and toggled on solver noise. A kit buffer on the sequencer's supply now sharpens vpp_ok before the bridge, as the synchroniser's input cell would. With it, the 6 us hold trial at 1 uA and the 4 us power-down trial at fast_hot passed with the plain options, and the tolerance changes that had been tried (``abstol``, ``vntol``, ``gmin``) were taken out again.
+- **Power-down window started at power-up.** The first power-down figure read 6063 nA at fast_hot, because the measurement took the first rising PD edge, which is the supply ramp, and averaged over the wake. It now takes the first rising edge after the release, and reads 25.6 nA on the same waveforms. A test with the power-up edge in the stimulus covers it.
 - **Run time of the whole circuit.** The kit buffers and bridges bring XSPICE devices into the deck, and ngspice then cuts ``trtol`` from 7 to 1. ``xtrtol=7`` restores it. A 5 us wake at typical took 163 s of CPU before and 100 s after, and VPP and GATE moved by less than 2 mV. ``reltol=1e-3`` and KLU were both tried and stopped on the ``isolbox`` junction.

@@ -6,7 +6,10 @@
 * The RTL runs in Icarus behind bridges, and kit buffers on the sequencer's own supply
 * give the analog blocks real edges. The input bridge has one threshold, because an
 * unknown level between two thresholds gives Icarus two posedges for one clock edge.
-aseq_in [CLK RST_N PD vpp_ok] [clk_d rst_n_d pd_d vpp_ok_d] huarail_in
+* vpp_ok passes a kit buffer first: its slow edge at a single threshold made the bridge
+* chatter and the time step collapse.
+xbuf_ok vpp_ok_seq vpp_ok VDDSEQ VSS sg13g2_buf_1
+aseq_in [CLK RST_N PD vpp_ok_seq] [clk_d rst_n_d pd_d vpp_ok_d] huarail_in
 aseq [clk_d rst_n_d pd_d vpp_ok_d] [bias_en_d div_en_d pump_en_d boost_d gate_en_d ready_d timeout_d] huarail_sequencer
 aseq_out [bias_en_d div_en_d pump_en_d boost_d gate_en_d ready_d timeout_d]
 + [bias_en_a div_en_a pump_en_a boost_a gate_en_a ready_a timeout_a] huarail_out
@@ -38,5 +41,24 @@ xcomparator tap VREF IBIAS bias_en vpp_ok VDD VSS comparator
 * GATE PATH
 xshift_gate gate_en gate_drive gate_driveb VDD VPP VSS shifter
 xdriver gate_drive GATE VPP VSS driver
+
+* WIRE LOADS
+* Estimated for runs of 50 to 300 um between blocks at about 0.2 fF/um, before any layout.
+xwire_clk CLK VSS cparasitic C=30f
+xwire_vpp VPP VSS cparasitic C=60f
+xwire_gate GATE VSS cparasitic C=40f
+xwire_ph1h ph1h VSS cparasitic C=20f
+xwire_ph2h ph2h VSS cparasitic C=20f
+xwire_ph1b ph1b VSS cparasitic C=40f
+xwire_ph2b ph2b VSS cparasitic C=40f
+xwire_ok vpp_ok VSS cparasitic C=20f
+xwire_tap tap VSS cparasitic C=5f
+xwire_bias bias_en VSS cparasitic C=20f
+xwire_div div_en VSS cparasitic C=20f
+xwire_pump pump_en VSS cparasitic C=20f
+xwire_boost boost VSS cparasitic C=20f
+xwire_gate_en gate_en VSS cparasitic C=20f
+xwire_enb div_enb VSS cparasitic C=10f
+xwire_drive gate_drive VSS cparasitic C=10f
 
 .ends huarail

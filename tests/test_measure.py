@@ -108,16 +108,23 @@ def test_hold_with_too_few_bursts_gives_no_current():
 
 def test_powerdown_known_answer():
     time = np.linspace(0, 20e-6, 2001)
-    pd = step(time, 10e-6, 0, VDD)
+    pd = step(time, 0.1e-6, 0, VDD) - step(time, 1e-6, 0, VDD) + step(time, 10e-6, 0, VDD)
     ivdd = np.where(time < 12e-6, 5e-6, 150e-9)
     figures = measure.powerdown(time, {"pd": pd, "i(vdd)": -ivdd, "i(vddseq)": -np.full_like(time, 3e-9)}, VDD, 4e-6)
     assert figures["ivdd_pd_na"] == pytest.approx(150, rel=1e-3)
     assert figures["iseq_pd_na"] == pytest.approx(3, rel=1e-3)
 
 
+def test_powerdown_needs_release_first():
+    time = np.linspace(0, 20e-6, 2001)
+    pd = step(time, 10e-6, 0, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(time, {"pd": pd, "i(vdd)": -np.ones_like(time), "i(vddseq)": -np.ones_like(time)}, VDD, 4e-6)
+
+
 def test_powerdown_needs_settled_window():
     time = np.linspace(0, 12e-6, 1201)
-    pd = step(time, 10e-6, 0, VDD)
+    pd = VDD - step(time, 1e-6, 0, VDD) + step(time, 10e-6, 0, VDD)
     with pytest.raises(measure.MeasureError):
         measure.powerdown(time, {"pd": pd, "i(vdd)": -np.ones_like(time), "i(vddseq)": -np.ones_like(time)}, VDD, 4e-6)
 
