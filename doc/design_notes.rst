@@ -40,3 +40,46 @@ Sequencer and top level
 - **Time step collapse at the end of RAMP.** The whole-circuit runs stopped with "timestep too small" at the moment vpp_ok switched (3.74 us in the wake at typical, 3.10 us in power-down at fast_hot, 26 us in hold at 100 nA). ngspice named an ``isolbox`` diode of the hold unit, but the run stopped at the same place with every ``isolbox`` removed. The cause was the sequencer's input bridge. Its single threshold sat on the comparator's slow output edge and toggled on solver noise. A kit buffer on the sequencer's supply now sharpens vpp_ok before the bridge, as the synchroniser's input cell would. With it, the 6 us hold trial at 1 uA and the 4 us power-down trial at fast_hot passed with the plain options, and the tolerance changes that had been tried (``abstol``, ``vntol``, ``gmin``) were taken out again.
 - **Power-down window started at power-up.** The first power-down figure read 6063 nA at fast_hot, because the measurement took the first rising PD edge, which is the supply ramp, and averaged over the wake. It now takes the first rising edge after the release, and reads 25.6 nA on the same waveforms. A test with the power-up edge in the stimulus covers it.
 - **Run time of the whole circuit.** The kit buffers and bridges bring XSPICE devices into the deck, and ngspice then cuts ``trtol`` from 7 to 1. ``xtrtol=7`` restores it. A 5 us wake at typical took 163 s of CPU before and 100 s after, and VPP and GATE moved by less than 2 mV. ``reltol=1e-3`` and KLU were both tried and stopped on the ``isolbox`` junction.
+
+Run time
+--------
+
+Each bench runs single-threaded. The times below are the wall times of ``signoff sim`` runs with at most six runs sharing eight cores, so each run had a core of its own and the time is close to its CPU time. The power-down bench has rows at fast_hot only, so its time is given there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated time
+     - Run time
+   * - wake
+     - typical
+     - 14 us
+     - 235 s
+   * - hold, 100 nA
+     - typical
+     - 80 us
+     - 907 s
+   * - hold, 1 uA
+     - typical
+     - 40 us (34 us since)
+     - 543 s
+   * - powerdown
+     - fast_hot
+     - 20 us
+     - 222 s
+   * - pump
+     - typical
+     - 10.5 us
+     - 235 s
+   * - comparator
+     - typical
+     - 130 us
+     - 9 s
+   * - shifter
+     - typical
+     - 6 us
+     - 1 s
+
+The whole circuit costs about 11 to 17 s of CPU for each simulated microsecond, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer (79 transistors) and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping. The mismatch rows run the 1 uA hold 30 times, so a whole ``signoff run`` takes about 340 CPU minutes, or about 45 minutes on eight cores.
