@@ -1,5 +1,3 @@
-"""Figures of the whole-circuit benches, read from the waveforms that their decks write."""
-
 import argparse
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Plot of the whole-circuit wake run: VPP, GATE, READY and PD against time."""
-
 import argparse
 import sys
 from pathlib import Path

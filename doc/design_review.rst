@@ -1,87 +1,100 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit. Each finding below was worked as a concrete case against the plan and the kit data. The table gives the fix taken into the design and the run that covers it. A run marked *pending* does not exist yet and is on the open-items list (``signoff/pending``).
+The findings below come from two readings of the plan, each of which worked concrete failing cases through it. The first was worked by hand from the kit's data, and the cases of the second were run on the logic. The table gives the fix taken into the design and the test or run that covers it. A run marked *pending* does not exist yet and is on the open-items list (``signoff/pending``).
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 6 28 8 26 26 6
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Run exists
    * - DR1
      - The sequencer clocked at 20 MHz in every state switches 100 to 200 fF, so it draws 2.4 to 4.8 uA in ON and OFF. The hold figure misses 4 uA, and d_cosim shows no current at all.
      - high
      - A latch clock gate in the RTL (``rtl/clock_gate.sv``) stops the sequencer's clock in OFF and ON.
      - The gate is in the RTL and the directed cases run it (``make test``). The ON and OFF currents of the synthesised netlist are *pending* (``sequencer_current``), so the hold figure counts only the kit buffers on the sequencer's supply.
+     - partly
    * - DR2
      - A 35 us hold run at 100 nA holds no whole hold cycle (one lasts about 20 us), so a plain window average reads up to 3.5 times low.
      - high
      - The hold bench runs three hold cycles past READY and averages from the first to the third burst start.
      - ``hold`` bench prints ``hold_cycles``, and the own row ``hold_whole_cycles`` fails below two.
+     - yes
    * - DR3
      - Divider compensation ignored the rhigh body capacitance (about 0.3 pF). The tap reads 14% low on fast edges, and at fast the RAMP trips near 2.8 V and peaks near 3.0 V.
      - high
      - Speed-up capacitors of about 2.5 pF and 7.5 pF, ratio set after counting the resistor's own share, rhigh in at least four segments.
      - ``comparator`` bench prints ``tap_error_mv`` on a 1.6 V/us ramp and a 0.43 V step. ``wake`` bench prints ``vpp_peak_v``, held to 3.0 V by the own row ``wake_vpp_peak``.
+     - yes
    * - DR4
      - A 30 um2 input pair at 0.1 uA a side gives 250 to 450 ns of loop delay, and every 50 ns adds 18 mV of overshoot with 1 pF hold capacitors, so VPP passes 2.7 V.
      - medium
      - Hold unit at 0.5 pF, thresholds at 2.425 V and 2.485 V, loop delay target of 250 ns at fast, 85 C.
      - ``comparator`` bench prints ``loop_delay_ns``. The hold mismatch rows print ``vpp_max_v`` at fast.
+     - yes
    * - DR5
      - TIMEOUT changed nothing else. A stuck-low vpp_ok pumps past 3.3 V, and a stuck-high one sets READY with GATE at 0 V.
      - medium
      - TIMEOUT sends the sequencer through DRAIN to OFF and holds until PD rises. READY needs a proven rising vpp_ok.
      - Directed cases with vpp_ok stuck low and stuck high (``make test``). The whole-circuit run with VREF held high is *pending*.
+     - partly
    * - DR6
      - The bootstrap restore pair is not primed on the first flip after power-up, and at fast, hot, 1.08 V the kick leaves the blocking PMOS slightly on.
      - medium
      - The pull-downs win against the unblocked pull-up at slow, 0 C, 1.08 V and a 3.0 V peak, so the flip never depends on the bootstrap.
      - ``shifter`` bench starts from all nodes at 0 V with a VDD ramp and counts the first edge in ``delay_ns``.
+     - yes
    * - DR7
      - With CLK stopped before PD, gate_en and READY stay high while VPP decays, and the comparator and clock buffer stay on.
      - medium
      - Interface rule: CLK runs until 32 cycles after PD rises, and READY falls within 4 cycles as the acknowledge.
      - Directed case checks READY within 4 cycles. The ``powerdown`` bench stops CLK 32 cycles after PD. The stopped-clock case itself is *pending* with the sequencer bench.
+     - partly
    * - DR8
      - The idle clock gate was budgeted at 2 fF switched, but the latch, its clock inverter and input toggle about 12 fF, so it costs 0.3 uA.
      - medium
      - Budget raised to 0.3 uA.
      - Counted in ``ivdd_hold_ua`` of the ``hold`` bench. A clkbuf-only run with the enable low is *pending*.
+     - partly
    * - DR9
      - Top-plate parasitics of about 5% on each flying node limit the open-circuit output to about 2.9 VDD.
      - medium
      - Bottom plates on the clock side. The printed open-circuit row asks for 2.85.
      - ``pump`` bench prints ``open_ratio`` at every corner.
+     - yes
 
 Second review
 -------------
 
-These cases were found by reading the plan, and each was run on the design.
+These cases were found by reading the plan. Each was then run on the sequencer's RTL in Icarus, with the old and the new rules.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 6 28 8 26 26 6
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Run exists
    * - SR1
      - The clock stops in OFF with PD low, so the tile never wakes. A PD pulse of 6 cycles in ON ends in DRAIN and then OFF after PD has fallen, and the reset release with PD low has the same outcome. Only a change on PD restarted the clock, and none is pending.
      - high
      - The clock stops in OFF only while raw and synchronised PD are both high with TIMEOUT clear, or both low with TIMEOUT set, and in ON only while both are low. The PD synchroniser resets to 1.
      - Directed cases "wake after reset released with PD low" and "re-wake after a 6-cycle PD pulse" (``make test``). Both fail with a clock that only a PD change restarts.
+     - yes
    * - SR2
-     - A re-wake with VPP still charged puts the tap above VREF in SETTLE, and the charge share at CONNECT leaves VPP above the lower threshold, so no rising vpp_ok comes in RAMP or CONNECT and a healthy wake ends in TIMEOUT. Discharging the divider alone does not help, because the speed-up capacitors put a charged VPP on the tap the moment the top switch closes.
+     - A re-wake with VPP still charged puts the tap above VREF in SETTLE, and the charge share at CONNECT leaves VPP above the lower threshold, so no rising vpp_ok comes in RAMP or CONNECT and a healthy wake ends in TIMEOUT. Discharging the divider alone does not help. By charge division the speed-up capacitors put about a quarter of VPP on the tap (0.74 V at 2.95 V) the moment the top switch closes.
      - high
      - The divider discharges both capacitors whenever div_en is low. SETTLE keeps div_en low for its first 8 cycles with the comparator biased. The sequencer must read vpp_ok low there (this also catches a stuck-high output), and any later rising vpp_ok counts.
      - Directed cases "wake after timeout cleared" and "wake after stuck-high case" start with the rail charged and fail under the old rule (``make test``). The whole-circuit re-wake after a cancelled RAMP at fast with 100 nA is *pending* (``rewake``).
+     - partly
