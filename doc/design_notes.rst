@@ -10,6 +10,7 @@ Pump
 - **isolbox breakdown term.** ngspice does not evaluate the ``.if`` of the ``isolbox`` model on subcircuit parameters and takes the branch whose breakdown voltage holds ln(xd), with xd = 0 by default. Every ``isolbox`` instance therefore sets ``xd=0.6u``.
 - **Stage input below VSS.** At the first clock edges the second-stage input dipped below VSS, and the n-isolation to substrate junction stopped the run once forward-biased past about 0.25 V. Precharge hv NMOS devices now hold the inner node and VOUT at VDD less a threshold before pumping. They are off in operation.
 - **Solver stops on the shorted p-well junction.** With the p-well and n-isolation tied together the pump bench still stopped at typical at 1.85 us. ``rshunt=1e12`` is set for every simulation in the configuration's ``spice.options``. It adds 1 pA/V on each node, which is far below every current that a row judges.
+- **Solver stops in some mismatch samples (open).** In the whole ``signoff run``, 5 of the 30 hold runs with mismatch stopped with "timestep too small" between 3.7 us and 30 us. ngspice names the ``isolbox`` of the hold unit's inner node (mid) in four of them. The same seeds stop again with ``gmin=1e-11``, with a MIM tank on mid, and with that ``isolbox`` left out (where the stop comes at a clock edge that meets a falling vpp_ok). Tying the n-isolation to VOUT stops every run at power-up. The records are in ``doc/attempts``. The 25 runs that finished keep VPP between 2.38 V and 2.55 V at mean and 3 sigma, so the two mismatch rows stay open until the cause is found.
 - **Load from t = 0.** A 1 uA sink on VPP with VDD still at 0 V pulled VPP and the inner nodes to about -2 V. Every bench ramps the VPP sink with the supply, as a real load can't pull VPP below VSS.
 - **Sleep switch too small.** At 200 um the switched rail of the clock buffer dipped 0.35 V on the boost edges, and the phase rise time was 3.2 ns. The switch is 600 um wide, and the clock buffer's power-down current is still 11 nA at fast_hot (scratch deck with the final switch), against a 40 nA budget.
 - **Dead time costs open-circuit voltage.** While both phases are low, the cross-coupled PMOS conducts from the output back into both flying nodes. In one unit the open ratio fell from 2.894 at 0.5 ns of dead time to 2.817 at 4 ns. The dead time is about 2 ns, and the PMOS switches were narrowed from 6 to 4 um per pF. This raised open_ratio at fast_hot from 2.848 to 2.863 (*pump at fast_hot*).
