@@ -83,4 +83,4 @@ Each bench runs single-threaded. The times below are the wall times of ``signoff
      - 6 us
      - 1 s
 
-The whole circuit costs about 11 to 17 s of CPU for each simulated microsecond, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer (79 transistors) and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping. The mismatch rows run the 1 uA hold 30 times, so a whole ``signoff run`` takes about 340 CPU minutes, or about 45 minutes on eight cores.
+The whole circuit costs about 11 to 17 s of CPU for each simulated microsecond, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer (79 transistors) and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping. The mismatch rows run the 1 uA hold 30 times, and the whole ``signoff run`` of CI took 2561 s for its spec check on eight cores. That is over the 30 minutes that CI aims at, and a two-core machine would need about four times as long.

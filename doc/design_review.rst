@@ -38,8 +38,8 @@ First review
      - A 30 um2 input pair at 0.1 uA a side gives 250 to 450 ns of loop delay, and every 50 ns adds 18 mV of overshoot with 1 pF hold capacitors, so VPP passes 2.7 V.
      - medium
      - Hold unit at 0.5 pF, thresholds at 2.425 V and 2.485 V, loop delay target of 250 ns at fast, 85 C.
-     - ``comparator`` bench prints ``loop_delay_ns``. The hold mismatch rows print ``vpp_max_v`` at fast.
-     - yes
+     - ``comparator`` bench prints ``loop_delay_ns``. The hold mismatch rows print ``vpp_max_v`` at fast, but they are open while 5 of their 30 runs stop in the solver.
+     - partly
    * - DR5
      - TIMEOUT changed nothing else. A stuck-low vpp_ok pumps past 3.3 V, and a stuck-high one sets READY with GATE at 0 V.
      - medium

@@ -15,24 +15,28 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ## Results
 
-Every figure below is from transistor-level runs of the schematics (no layout is drawn yet), with the sequencer's RTL in Icarus behind kit buffer cells. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). Each run is `signoff sim signoff/huarail.toml BENCH --corner CORNER`.
+Every figure below comes from transistor-level runs of the schematics with estimated wire loads (no layout is drawn yet), with the sequencer's RTL in Icarus behind kit buffer cells. They were printed by the whole `signoff run signoff/huarail.toml` that CI makes, and each can be rerun alone with `signoff sim signoff/huarail.toml BENCH --corner CORNER`. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). The source of every figure is the schematic.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Wake time, PD release to GATE at 90% (us) | 10 | 3.34 | 4.03 | 2.27 | wake |
+| Wake time, PD release to GATE at 90% (us) | at most 10 | 3.34 | 4.03 | 2.27 | wake |
 | GATE at the end of the wake run (V) | 2.3 to 2.7 | 2.498 | 2.429 | 2.460 | wake |
 | READY after PD release (us) | | 6.20 | 9.05 | 4.65 | wake |
-| Highest VPP of the wake run (V) | 3.0 | 2.618 | 2.588 | 2.697 | wake |
-| VPP in hold at 1 uA, lowest and highest (V) | 2.3 to 2.7 | 2.419, 2.517 | | | hold |
-| VDD current in hold at 1 uA (uA) | | 5.85 | | | hold |
-| Power-down current of the analog blocks (nA) | 200 | | | 25.6 | powerdown |
+| Highest VPP of the wake run (V) | at most 3.0 | 2.618 | 2.588 | 2.697 | wake |
+| Lowest VPP in hold, 100 nA and 1 uA (V) | at least 2.3 | 2.419 | 2.418 | 2.416 | hold |
+| Highest VPP in hold, 100 nA and 1 uA (V) | at most 2.7 | 2.517 | 2.505 | 2.527 | hold |
+| VPP in hold under mismatch, mean and 3 sigma, 1 uA (V) | 2.3 to 2.7 | open | open | open | hold |
+| Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 2.08 | | | hold |
+| Power-down current of the analog blocks (nA) | at most 200 | | | 25.6 | powerdown |
 | Sequencer buffers in power-down (nA) | printed | | | 57.4 | powerdown |
 | Pump VPP 10 us after start, unregulated (V) | at least 2.7 | 3.435 | 3.117 | 3.729 | pump |
 | Pump open-circuit ratio | at least 2.85, printed | 2.885 | 2.896 | 2.863 | pump |
-| Shifter delay (ns) | 5 at slow_cold | 1.31 | 1.18 | 0.98 | shifter |
-| Shifter VPP charge per cycle (pC) | 0.5 | 0.088 | 0.138 | 0.096 | shifter |
-| Detector thresholds, rising and falling (V) | | 2.486, 2.423 | 2.482, 2.424 | 2.486, 2.423 | comparator |
-| Comparator loop delay (ns) | 250 target | 234 | 253 | 201 | comparator |
+| Shifter delay, first edge included (ns) | at most 5 at slow_cold | 1.31 | 1.17 | 0.97 | shifter |
+| Shifter VPP charge per full cycle (pC) | at most 0.5 | 0.088 | 0.138 | 0.096 | shifter |
+| Detector thresholds, rising and falling (V) | 2.465 to 2.505, 2.405 to 2.445 | 2.486, 2.424 | 2.482, 2.425 | 2.486, 2.423 | comparator |
+| Comparator loop delay (ns) | 250, target | 234 | 253 | 201 | comparator |
+
+The hold runs with mismatch are open. Of the 30 runs, 5 stop with "timestep too small". The 25 that finish keep VPP between 2.38 V and 2.55 V at mean and 3 sigma at every corner, but the rows need every sample.
 
 The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
