@@ -51,7 +51,9 @@ def crossings(time, value, level, edge):
     return time[index] + (level - start) / (end - start) * (time[index + 1] - time[index])
 
 
-def first_after(times, start, what):
+def next_edge(time, value, level, edge, start, what):
+    """The first crossing of level on the given edge after start."""
+    times = crossings(time, value, level, edge)
     later = times[times > start]
     if not len(later):
         raise MeasureError(f"no {what} after {start * 1e6:.3f} us")
@@ -71,10 +73,10 @@ def average(time, value, start, stop):
 # BENCH FIGURES
 
 def wake(time, waves, vdd):
-    release = first_after(crossings(time, waves["pd"], vdd / 2, "fall"), time[0], "PD release")
+    release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
     gate_final = waves["gate"][-1]
-    gate_up = first_after(crossings(time, waves["gate"], 0.9 * gate_final, "rise"), release, "GATE at 90% of final")
-    ready_up = first_after(crossings(time, waves["ready"], vdd / 2, "rise"), release, "READY")
+    gate_up = next_edge(time, waves["gate"], 0.9 * gate_final, "rise", release, "GATE at 90% of final")
+    ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", release, "READY")
     after = time >= release
     return {
         "wake_time_us": (gate_up - release) * 1e6,
@@ -86,7 +88,7 @@ def wake(time, waves, vdd):
 
 def hold(time, waves, vdd):
     """VPP window and VDD current over whole hold cycles. A cycle runs from one burst start to the next."""
-    ready_up = first_after(crossings(time, waves["ready"], vdd / 2, "rise"), time[0], "READY")
+    ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", time[0], "READY")
     starts = crossings(time, waves["vpp_ok"], vdd / 2, "fall")
     starts = starts[starts > ready_up][:3]
     figures = {"hold_cycles": max(len(starts) - 1, 0)}
@@ -101,8 +103,8 @@ def hold(time, waves, vdd):
 
 def powerdown(time, waves, vdd, settle):
     """Mean supply currents from settle seconds after PD rises again, past the wake, to the end of the run."""
-    release = first_after(crossings(time, waves["pd"], vdd / 2, "fall"), time[0], "PD release")
-    down = first_after(crossings(time, waves["pd"], vdd / 2, "rise"), release, "PD rising after the wake")
+    release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
+    down = next_edge(time, waves["pd"], vdd / 2, "rise", release, "PD rising after the wake")
     if down + settle >= time[-1]:
         raise MeasureError("the run ends before power-down has settled")
     return {

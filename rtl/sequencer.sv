@@ -143,7 +143,7 @@ module sequencer (
 
   // COMPARATOR PROOF
   // A rising vpp_ok counts only after the comparator was seen low with its divider discharged,
-  // because the divider's speed-up capacitors put a charged VPP on the tap the moment it closes.
+  // because the divider's speed-up capacitors put a share of a charged VPP on the tap the moment it closes.
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       low_seen  <= 1'b0;
