@@ -4,6 +4,8 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
+PIP_STAMP := build/pip.stamp
+
 .PHONY: all netlists rtl test wake clean
 
 all: netlists rtl
@@ -21,11 +23,16 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer -o $@ $^
 
-test: rtl
+$(PIP_STAMP): requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+test: rtl $(PIP_STAMP)
 	python3 -m pytest -q tests
 
 # Whole-circuit wake at typical and its picture (doc/wake_typical.png is made here)
-wake: all
+wake: all $(PIP_STAMP)
 	signoff sim signoff/huarail.toml wake --corner typical
 	python3 bench/plot_wake.py build/signoff/huarail.sim.wake/spec/wake/typical/wake.txt doc/wake_typical.png
 
