@@ -4,9 +4,9 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl test wake clean
+.PHONY: all netlists rtl layout layout-png test wake clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,24 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer -o $@ $^
+
+# Drawn core: Magic writes the GDS of shifter and driver
+export PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/shifter.gds build/layout/driver.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUT)
+	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -i -B2 -A2 "^error" build/layout/magic.log
+	@for gds in $(LAYOUT); do test -s $$gds || { echo "Magic wrote no $$gds"; exit 1; }; done
+
+# doc/shifter_layout.png is generated here from the drawn shifter
+layout-png: build/layout/shifter.gds
+	klayout -zz -rd gds=$< -rd png=doc/shifter_layout.png -rd width=900 -rd height=640 -r layout/render.py
 
 test: rtl
 	python3 -m pytest -q tests

@@ -42,6 +42,82 @@ Sequencer and top level
 - **Power-down window started at power-up.** The first power-down figure read 6063 nA at fast_hot, because the measurement took the first rising PD edge, which is the supply ramp, and averaged over the wake. It now takes the first rising edge after the release, and reads 25.6 nA on the same waveforms. A test with the power-up edge in the stimulus covers it.
 - **Run time of the whole circuit.** The kit buffers and bridges bring XSPICE devices into the deck, and ngspice then cuts ``trtol`` from 7 to 1. ``xtrtol=7`` restores it. A 5 us wake at typical took 163 s of CPU before and 100 s after, and VPP and GATE moved by less than 2 mV. ``reltol=1e-3`` and KLU were both tried and stopped on the ``isolbox`` junction.
 
+Layout
+------
+
+The drawn core is the level shifter and the driver. Both instances of the shifter in the macro (gate path and divider switch) use the same drawn cell. One Magic Tcl script draws both cells from the kit's device generators, and ``make layout`` writes their GDS. The two halves of the shifter come from one procedure, mirrored about the vertical axis, so the cross-coupled PMOS pair, the blocking PMOS devices, the pull-downs, the restore pair and the bootstrap MIM capacitors match. Every transistor has its own guard ring, and the VPP, VSS and VDD rails are metal1 laid on the rings' outer edges. The input inverter sits on the axis below the VSS rail. Sources and drains leave their devices downwards on metal2, gates leave sideways on metal1, and the nets are joined on metal3 and metal4. The crossings between the halves (OUT and OUTB to the latch gates, BOOT1 and BOOT2 to the restore gates) run on metal5. The picture ``doc/shifter_layout.png`` is made by ``make layout-png``.
+
+We met these failures on the way to a clean DRC and an LVS match:
+
+- **Finger width.** The generator's ``w`` is the width of one finger, while the schematic gives the total. The script passes the width per finger (2 um for the 4 um, two-finger devices).
+- **Guard ring too close without the bottom gate contact.** With gate contacts on top only, the generator draws the ring 0.095 um closer, and the KLayout deck reported pSD.i1 and pSD.j1 (0.40 um inside the thick-oxide marker) at every hv device. Every device keeps both gate contacts.
+- **No room for a via on a gate contact.** Keeping 0.18 um to the column metal1 and to the ring's metal1 (M1.b) leaves a pad 0.195 um tall over a gate contact, and a via1 needs 0.21 um with its 0.01 um enclosure (V1.c). The top gate contacts are joined by a metal1 strip that leaves the ring through a side drawn without contacts, and the via stands outside the ring.
+- **Full-metal rings.** With ``full_metal`` the generator keeps metal1 on a ring side even without contacts, so the gate strip would have touched the ring. A picture of the restore NMOS showed it. The rings are drawn with ``full_metal 0``.
+- **Minimum areas.** Unused gate contacts (M1.d, 0.09 um2), column pads with nothing on them (M2.d, 0.144 um2) and the middle levels of stacked vias (M2.d, M3.d, M4.d) were too small. The bottom gate contacts are joined by a strip, sources tied to their ring by metal1 get no generator via, and stacked vias have 0.4 um pads.
+- **Thin-oxide pitch.** In the lv inverter a metal2 pad on a column lies 0.11 um from one on the gate contact (M2.b). The inverter's columns get no generator vias, and the drain's via1 sits low in its column.
+- **Narrow restore NMOS.** At 0.3 um the column metal1 of MR1 and MR2 is 0.048 um2 (M1.d). It is widened beside each column, and their rings have no contacts on either side to make room.
+- **Rail vias and gate contacts.** A via1 onto the VSS rail, with a 0.29 um pad on the ring line, came 0.12 um from the bottom gate contacts of the pull-downs (M1.b). The pad is 0.21 um tall and set 0.06 um outwards, and the rails are as narrow as the ring metal (0.16 um).
+- **Estimated wire loads.** LVS refuses the ``cparasitic`` instances ("the schematic holds ideal elements"). They are removed from both schematics, as extraction now gives the wire capacitance.
+- **Cell name from the save path.** Saving the cell as ``build/layout/shifter`` renamed the top cell to that path in the GDS. The script writes the GDS only.
+
+The extracted core against the schematic, from the shifter bench at each corner (*shifter at typical*, *shifter at slow_cold* and *shifter at fast_hot* with the layout key, the two schematic columns with ``--schematic``, with the netlists before and after the wire loads were removed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted
+     - Schematic, estimated wire loads
+     - Schematic, no wire loads
+   * - delay_ns
+     - typical
+     - 1.174
+     - 1.313
+     - 0.679
+   * - delay_ns
+     - slow_cold
+     - 1.106
+     - 1.175
+     - 0.622
+   * - delay_ns
+     - fast_hot
+     - 0.985
+     - 0.975
+     - 0.532
+   * - charge_pc
+     - typical
+     - 0.0854
+     - 0.0883
+     - 0.0363
+   * - charge_pc
+     - slow_cold
+     - 0.1309
+     - 0.1380
+     - 0.0562
+   * - charge_pc
+     - fast_hot
+     - 0.0940
+     - 0.0964
+     - 0.0442
+   * - istatic_na
+     - typical
+     - 0.159
+     - 0.161
+     - 0.163
+   * - istatic_na
+     - slow_cold
+     - 0.066
+     - 0.185
+     - 0.256
+   * - istatic_na
+     - fast_hot
+     - 0.260
+     - 0.262
+     - 0.264
+
+The estimated wire loads were close: the extracted delay and charge lie within 11% of them at every corner, and far inside the limits (5 ns, 0.5 pC). The extracted wiring is 37.1 fF in the shifter and 18.4 fF in the driver, and the cells take 579 um2 and 172 um2 (*signoff run signoff/core.toml*). At slow_cold with VDD 1.32 V and VPP 2.3 V the extracted delay is 2.39 ns against 3.76 ns on the schematic with estimated loads. The whole ``signoff run signoff/core.toml``, with its planted layout fault, takes about 17 CPU seconds.
+
 Run time
 --------
 

@@ -55,20 +55,6 @@ C {lab_pin.sym} 40 50 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 240 -50 0 1 {name=l3 lab=VPP}
 C {lab_pin.sym} 240 50 0 1 {name=l4 lab=VSS}
 C {lab_pin.sym} 200 0 0 1 {name=l5 lab=MID}
-C {sg13g2_pr/cap_cpara.sym} 140 60 0 0 {name=CW1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 140 30 0 0 {name=l6 lab=MID}
-C {lab_pin.sym} 140 90 0 0 {name=l7 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 60 0 0 {name=CW2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 360 30 0 1 {name=l8 lab=GATE}
-C {lab_pin.sym} 360 90 0 1 {name=l9 lab=VSS}
 C {ipin.sym} -60 0 0 0 {name=p1 lab=IN}
 C {opin.sym} 320 0 0 0 {name=p2 lab=GATE}
 C {iopin.sym} -60 -100 0 1 {name=p3 lab=VPP}
@@ -77,4 +63,3 @@ T {W 1u: small, its gate loads the shifter} -80 -160 0 0 0.2 0.2 {}
 T {W 0.5u: small, its gate loads the shifter} -80 130 0 0 0.2 0.2 {}
 T {W 20u: 10 pF gate rises in 13 ns at slow, 0 C} 200 -160 0 0 0.2 0.2 {}
 T {W 10u: 10 pF gate falls in 7 ns at slow, 0 C} 200 130 0 0 0.2 0.2 {}
-T {route to the headers} 380 100 0 0 0.2 0.2 {}

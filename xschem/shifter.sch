@@ -61,13 +61,6 @@ C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=OUTB}
 C {lab_pin.sym} 320 -70 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 240 -100 0 0 {name=l11 lab=IN}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=CW1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 480 -30 0 0 {name=l13 lab=OUTB}
-C {lab_pin.sym} 480 30 0 0 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -360 0 0 {name=MP2
 l=0.45u
 w=0.5u
@@ -104,13 +97,6 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 1020 -70 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 940 -100 0 0 {name=l25 lab=INB}
 C {lab_pin.sym} 1020 -100 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1180 0 0 0 {name=CW2
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 -30 0 0 {name=l27 lab=OUT}
-C {lab_pin.sym} 1180 30 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -760 -120 0 0 {name=MR1
 l=0.45u
 w=0.3u
@@ -132,13 +118,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} -740 10 0 0 {name=l33 lab=BOOT1}
 C {lab_pin.sym} -740 70 0 0 {name=l34 lab=IN}
-C {sg13g2_pr/cap_cpara.sym} -580 40 0 0 {name=CB1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} -580 10 0 0 {name=l35 lab=BOOT1}
-C {lab_pin.sym} -580 70 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -180 -120 0 0 {name=MR2
 l=0.45u
 w=0.3u
@@ -160,13 +139,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} -160 10 0 0 {name=l41 lab=BOOT2}
 C {lab_pin.sym} -160 70 0 0 {name=l42 lab=INB}
-C {sg13g2_pr/cap_cpara.sym} 0 40 0 0 {name=CB2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 10 0 0 {name=l43 lab=BOOT2}
-C {lab_pin.sym} 0 70 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -760 300 0 0 {name=MIP
 l=0.13u
 w=1u
@@ -191,22 +163,13 @@ C {lab_pin.sym} -740 390 0 1 {name=l49 lab=INB}
 C {lab_pin.sym} -740 450 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} -820 420 0 0 {name=l51 lab=IN}
 C {lab_pin.sym} -740 420 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -500 360 0 0 {name=CW3
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} -500 330 0 0 {name=l53 lab=INB}
-C {lab_pin.sym} -500 390 0 0 {name=l54 lab=VSS}
 T {LATCH AND BLOCKING STACKS} 240 -500 0 0 0.3 0.3 {}
 T {W 0.5u: weak, the pull-down wins unblocked at 3.0 V, slow, 0 C} 410 -370 0 0 0.2 0.2 {}
 T {W 4u: sets the rise at VPP 2.3 V, VDD 1.32 V, slow, 0 C} 410 -250 0 0 0.2 0.2 {}
 T {W 4u: output at 0.1 V against the open pull-up, 3.0 V, slow, 0 C} 410 -110 0 0 0.2 0.2 {}
-T {output route} 500 40 0 0 0.2 0.2 {}
 T {W 0.5u: weak, the pull-down wins unblocked at 3.0 V, slow, 0 C} 1110 -370 0 0 0.2 0.2 {}
 T {W 4u: sets the rise at VPP 2.3 V, VDD 1.32 V, slow, 0 C} 1110 -250 0 0 0.2 0.2 {}
 T {W 4u: output at 0.1 V against the open pull-up, 3.0 V, slow, 0 C} 1110 -110 0 0 0.2 0.2 {}
-T {output route} 1200 40 0 0 0.2 0.2 {}
 T {BOOTSTRAP AND RESTORE} -800 -230 0 0 0.3 0.3 {}
 T {minimum: tops up the boot node only} -650 -130 0 0 0.2 0.2 {}
 T {about 40 fF, three times the boot node, bottom plate on the input} -780 100 0 0 0.2 0.2 {}
