@@ -118,6 +118,8 @@ The extracted core against the schematic, from the shifter bench at each corner 
 
 The estimated wire loads were close: the extracted delay and charge lie within 11% of them at every corner, and far inside the limits (5 ns, 0.5 pC). The extracted wiring is 37.1 fF in the shifter and 18.4 fF in the driver, and the cells take 579 um2 and 172 um2 (*signoff run signoff/core.toml*). At slow_cold with VDD 1.32 V and VPP 2.3 V the extracted delay is 2.39 ns against 3.76 ns on the schematic with estimated loads. The whole ``signoff run signoff/core.toml``, with its planted layout fault, takes about 17 CPU seconds.
 
+The whole-circuit wake with both shifter instances and the driver extracted (*wake at typical*) gives a wake time of 3.34 us, GATE at 2.499 V and READY at 6.20 us, the same as on the schematic with estimated wire loads (3.34 us, 2.498 V, 6.20 us). It took 232 CPU seconds. The other whole-circuit benches have not been run on the extracted core yet.
+
 Run time
 --------
 
