@@ -9,9 +9,11 @@ vlogic vlogic 0 {vdd}
 * VPP FROM THE RESERVOIR
 * The wake edges come first, a 1.6 V/us ramp from 0 V and a 0.43 V step down with a 5 ns edge.
 * Then 10 mV/us up and down through both thresholds, 0.2 V/us up for the loop delay,
-* a flat hold at 2.455 V and power-down.
-vsource source 0 pwl(0 0 1u 0 2.625u 2.6 4u 2.6 4.005u 2.17 6u 2.17 6.1125u 2.35
-+ 30u 2.35 51u 2.56 53u 2.56 74u 2.35 76u 2.35 77.25u 2.6 80u 2.6 80.725u 2.455 130u 2.455)
+* a flat hold at 2.455 V and power-down. The levels follow VREF, as the thresholds do.
+.param vref=0.6 scale={vref/0.6}
+vsource source 0 pwl(0 0 1u 0 2.625u {2.6*scale} 4u {2.6*scale} 4.005u {2.17*scale} 6u {2.17*scale}
++ 6.1125u {2.35*scale} 30u {2.35*scale} 51u {2.56*scale} 53u {2.56*scale} 74u {2.35*scale} 76u {2.35*scale}
++ 77.25u {2.6*scale} 80u {2.6*scale} 80.725u {2.455*scale} 130u {2.455*scale})
 rsource source vpp 100
 creservoir vpp 0 60p
 
@@ -23,7 +25,7 @@ xenbuf en en_source vlogic 0 sg13g2_buf_1
 
 * REFERENCE AND BIAS
 * The bias generator is gated with EN, so its current stops at power-down.
-vref ref_source 0 0.6
+vref ref_source 0 {vref}
 rref ref_source vref 10k
 ibias 0 ibias pwl(0 100n 120u 100n 120.01u 0)
 rbias ibias 0 1g

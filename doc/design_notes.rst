@@ -25,6 +25,8 @@ Detector
 - **Leakage of long lv NMOS.** At fast, 85 C, an lv NMOS with L of 0.3 um or more leaks about 10 nA per um of width, against 1.9 nA at 0.13 um. Every NMOS that is off in power-down is minimum length, and a PMOS header cuts off the latch.
 - **IBIAS pin with the bias switch open.** An ideal 100 nA source drove the pin to 3.8 V, onto a thin-oxide gate. The benches feed IBIAS from a PMOS mirror on their own supply, so the pin stays below VDD. The system's bias generator must have the same compliance.
 - **Tail current higher than designed.** In weak inversion the tail mirror gives about 340 nA instead of 300 nA, because its drain voltage differs from the diode's. It is counted in ``ivdd_ua`` and left as is.
+- **Output lingering in its linear region.** DECIDE is pulled down by a 25 nA sink, so its edges take 70 to 680 ns (10 to 90%). The skewed inverter behind it and VPP_OK then sat in their linear region for tens of nanoseconds while the clock buffer's enable latch and the sequencer's input buffer sampled vpp_ok, and whole-circuit runs stopped there with "timestep too small" (review RV2). A Schmitt trigger now takes the place of that inverter. Its stacks are long and narrow, so it draws only tens of nanoamps while DECIDE crosses, and its feedback pair regenerates DECIDE_B in 2 to 10 ns and VPP_OK in about 1 ns on every edge (*comparator at typical*, rerun with DECIDE saved). The trigger's rising threshold lies above the old inverter's, so the loop delay rose from 201 to 237 ns at fast_hot, inside the 250 ns target, and the thresholds moved by less than 1 mV (*comparator* at the three corners).
+- **Schmitt trigger faster than the solver.** With only device capacitance on its stack nodes the trigger flipped in a few picoseconds, and 3 of 21 comparator runs (VREF 0.57 to 0.63 V at the three corners, scratch decks) stopped with "timestep too small" at reltol 1e-3. Wire loads of 3 fF on each stack node and 5 fF on DECIDE_B, as the layout will have, cleared all 21.
 
 Level shifter and driver
 ------------------------

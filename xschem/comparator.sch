@@ -223,32 +223,6 @@ C {lab_pin.sym} 680 720 0 0 {name=l62 lab=DISABLE}
 C {lab_pin.sym} 720 750 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 720 720 0 1 {name=l64 lab=VSS}
 T {holds VPP_OK low in power-down} 640 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 720 0 0 {name=MINVP
-l=0.3u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 750 0 1 {name=l65 lab=DECIDE_B}
-C {lab_pin.sym} 980 720 0 0 {name=l66 lab=DECIDE}
-C {lab_pin.sym} 1020 690 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1020 720 0 1 {name=l68 lab=VDD}
-T {weak: low threshold for the slow DECIDE edge} 940 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=MINVN
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 690 0 1 {name=l69 lab=DECIDE_B}
-C {lab_pin.sym} 1280 720 0 0 {name=l70 lab=DECIDE}
-C {lab_pin.sym} 1320 750 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1320 720 0 1 {name=l72 lab=VSS}
-T {strong: low threshold for the slow DECIDE edge} 1240 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 720 0 0 {name=MOKP
 l=0.3u
 w=1u
@@ -275,6 +249,85 @@ C {lab_pin.sym} 1880 720 0 0 {name=l78 lab=DECIDE_B}
 C {lab_pin.sym} 1920 750 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1920 720 0 1 {name=l80 lab=VSS}
 T {drives the clock gate and the synchroniser} 1840 770 0 0 0.2 0.2 {}
+T {SCHMITT TRIGGER} 40 1100 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MSTP1
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1230 0 1 {name=lMSTP1d lab=SP}
+C {lab_pin.sym} 80 1200 0 0 {name=lMSTP1g lab=DECIDE}
+C {lab_pin.sym} 120 1170 0 1 {name=lMSTP1s lab=VDD}
+C {lab_pin.sym} 120 1200 0 1 {name=lMSTP1b lab=VDD}
+T {long and narrow: tens of nA while DECIDE crosses} 40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MSTP2
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1230 0 1 {name=lMSTP2d lab=DECIDE_B}
+C {lab_pin.sym} 380 1200 0 0 {name=lMSTP2g lab=DECIDE}
+C {lab_pin.sym} 420 1170 0 1 {name=lMSTP2s lab=SP}
+C {lab_pin.sym} 420 1200 0 1 {name=lMSTP2b lab=VDD}
+T {as MSTP1} 340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1200 0 0 {name=MSTN2
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1170 0 1 {name=lMSTN2d lab=DECIDE_B}
+C {lab_pin.sym} 680 1200 0 0 {name=lMSTN2g lab=DECIDE}
+C {lab_pin.sym} 720 1230 0 1 {name=lMSTN2s lab=SN}
+C {lab_pin.sym} 720 1200 0 1 {name=lMSTN2b lab=VSS}
+T {as MSTP1} 640 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MSTN1
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1170 0 1 {name=lMSTN1d lab=SN}
+C {lab_pin.sym} 980 1200 0 0 {name=lMSTN1g lab=DECIDE}
+C {lab_pin.sym} 1020 1230 0 1 {name=lMSTN1s lab=VSS}
+C {lab_pin.sym} 1020 1200 0 1 {name=lMSTN1b lab=VSS}
+T {as MSTP1} 940 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MFBP
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 1230 0 1 {name=lMFBPd lab=VSS}
+C {lab_pin.sym} 1280 1200 0 0 {name=lMFBPg lab=DECIDE_B}
+C {lab_pin.sym} 1320 1170 0 1 {name=lMFBPs lab=SP}
+C {lab_pin.sym} 1320 1200 0 1 {name=lMFBPb lab=VDD}
+T {feedback: regenerates DECIDE_B on a slow DECIDE} 1240 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MFBN
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1170 0 1 {name=lMFBNd lab=VDD}
+C {lab_pin.sym} 1580 1200 0 0 {name=lMFBNg lab=DECIDE_B}
+C {lab_pin.sym} 1620 1230 0 1 {name=lMFBNs lab=SN}
+C {lab_pin.sym} 1620 1200 0 1 {name=lMFBNb lab=VSS}
+T {feedback: regenerates DECIDE_B on a slow DECIDE} 1540 1250 0 0 0.2 0.2 {}
 T {WIRE LOADS} 40 870 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 100 960 0 0 {name=CWBIAS model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 930 0 0 {name=l81 lab=BIAS}
@@ -300,3 +353,15 @@ C {sg13g2_pr/cap_cpara.sym} 1600 960 0 0 {name=CWOK model=cparasitic C=20f spice
 C {lab_pin.sym} 1600 930 0 0 {name=l91 lab=VPP_OK}
 C {lab_pin.sym} 1600 990 0 0 {name=l92 lab=VSS}
 T {run to the clock buffer and the sequencer} 1540 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1460 0 0 {name=CWSP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 100 1430 0 0 {name=lw0a lab=SP}
+C {lab_pin.sym} 100 1490 0 0 {name=lw0b lab=VSS}
+T {Schmitt stack} 40 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1460 0 0 {name=CWSN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 1430 0 0 {name=lw1a lab=SN}
+C {lab_pin.sym} 400 1490 0 0 {name=lw1b lab=VSS}
+T {Schmitt stack} 340 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 1460 0 0 {name=CWDECIDEB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 700 1430 0 0 {name=lw2a lab=DECIDE_B}
+C {lab_pin.sym} 700 1490 0 0 {name=lw2b lab=VSS}
+T {Schmitt output} 640 1510 0 0 0.2 0.2 {}
