@@ -13,7 +13,9 @@ vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
 xclk clk clk_src vddx 0 sg13g2_buf_4
 xpd pd pd_src vddx 0 sg13g2_buf_1
 xrst rst_n rst_src vddx 0 sg13g2_buf_1
-vref vref_src 0 pwl(0 0 200n 0.6)
+* A deck that sets vref_level after this file moves VREF, since the last .param wins.
+.param vref_level=0.6
+vref vref_src 0 pwl(0 0 200n {vref_level})
 rref vref_src vref 10k
 * IBIAS comes from a PMOS mirror on the bench supply, so the pin never rises above VDD
 * while the macro's bias switch is open.

@@ -113,10 +113,36 @@ def powerdown(time, waves, vdd, settle):
     }
 
 
+def time_above(time, value, level, start):
+    """Total time after start that value spends above level, crossings interpolated."""
+    inside = time > start
+    grid = np.concatenate(([start], time[inside]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside]))
+    edges = np.sort(np.concatenate((grid, crossings(grid, samples, level, "rise"), crossings(grid, samples, level, "fall"))))
+    middle = np.interp((edges[:-1] + edges[1:]) / 2, grid, samples)
+    return np.sum(np.diff(edges)[middle > level])
+
+
+def vref_high(time, waves, vdd, limit=3.3):
+    """Exposure of the hv devices with the reference stuck high, from PD release to VPP back under limit."""
+    release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
+    timeout_up = next_edge(time, waves["timeout"], vdd / 2, "rise", release, "TIMEOUT")
+    if waves["vpp"][-1] >= limit:
+        raise MeasureError(f"VPP is still {waves['vpp'][-1]:.3f} V at the end of the run, above {limit} V")
+    after = time >= release
+    return {
+        "vpp_peak_v": waves["vpp"][after].max(),
+        "over_limit_us": time_above(time, waves["vpp"], limit, release) * 1e6,
+        "timeout_time_us": (timeout_up - release) * 1e6,
+        "gate_max_v": waves["gate"].max(),
+    }
+
+
 BENCHES = {
     "wake": (wake, ["pd", "gate", "vpp", "ready"]),
     "hold": (hold, ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
     "powerdown": (powerdown, ["pd", "i(vdd)", "i(vddseq)"]),
+    "vref_high": (vref_high, ["pd", "timeout", "vpp", "gate"]),
 }
 
 

@@ -9,10 +9,11 @@ vpd pd_src 0 pwl(0 0 200n {vdd} {trelease} {vdd} {trelease+1n} 0)
 .tran 1n {tstop} uic
 
 .control
-save pd gate vpp ready timeout
+save pd gate vpp ready timeout xdut.vpp_ok xdut.gate_en xdut.assist xdut.ph1a xdut.ph1b xdut.ph1h
 run
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt pd gate vpp ready
+wrdata wake_nodes.txt xdut.vpp_ok xdut.gate_en xdut.assist xdut.ph1a xdut.ph1b xdut.ph1h
 .endc
 .end

@@ -42,10 +42,71 @@ Sequencer and top level
 - **Power-down window started at power-up.** The first power-down figure read 6063 nA at fast_hot, because the measurement took the first rising PD edge, which is the supply ramp, and averaged over the wake. It now takes the first rising edge after the release, and reads 25.6 nA on the same waveforms. A test with the power-up edge in the stimulus covers it.
 - **Run time of the whole circuit.** The kit buffers and bridges bring XSPICE devices into the deck, and ngspice then cuts ``trtol`` from 7 to 1. ``xtrtol=7`` restores it. A 5 us wake at typical took 163 s of CPU before and 100 s after, and VPP and GATE moved by less than 2 mV. ``reltol=1e-3`` and KLU were both tried and stopped on the ``isolbox`` junction.
 
+- **READY late after the charge share (RV4).** At CONNECT the 10 pF gate takes VPP from its RAMP peak to about 2.23 V, under the lower threshold, and in the first cut only the 0.5 pF hold unit recharged it, at about 0.11 V/us. READY came 6.20 us after release at typical and 9.05 us at slow_cold. Raising gate_en in RAMP was turned down, because with a dead reference it hands the unregulated pump to the headers. The third 1 pF unit now has its own driver pair in the clock buffer (PH1A, PH2A) and its own sequencer output, assist. assist is high in RAMP, so RAMP still runs three boost units, and stays high in CONNECT until the synchronised vpp_ok is seen rising there. The hold and assist units then recover VPP at 0.22 to 0.51 V/us, and READY comes 1.4 to 2.3 us after the share.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - READY after release
+       - Wake time
+       - Recovery
+       - VPP after recovery, peak
+       - VPP in the run, peak
+       - GATE at the end
+     * - *wake at typical*
+       - 4.60 us (6.20 us before)
+       - 3.23 us
+       - 0.37 V/us
+       - 2.570 V
+       - 2.619 V
+       - 2.495 V
+     * - *wake at slow_cold*
+       - 6.25 us (9.05 us before)
+       - 4.03 us
+       - 0.22 V/us
+       - 2.531 V
+       - 2.588 V
+       - 2.451 V
+     * - *wake at fast_hot*
+       - 3.65 us (4.65 us before)
+       - 2.27 us
+       - 0.51 V/us
+       - 2.583 V
+       - 2.698 V
+       - 2.488 V
+
+  The overshoot after the recovery is 0.05 to 0.10 V above the upper threshold, largest at fast_hot, and it ends before READY. From READY to the end of the run VPP stays between 2.418 V and 2.560 V at the three corners. The RAMP peak is unchanged, because RAMP runs the same 3.5 pF of flying capacitance. READY at slow_cold still misses the 5 us stretch goal. About 0.4 us of it is spent after the share with VPP at 2.23 V and the pump still gated, until the comparator's slow falling edge arrives.
+- **Assist drivers.** The assist pair takes the latched phases p1 and p2, so the clock buffer's enable rule (pump_en and not vpp_ok, sampled while CLK is low) gates it as it gates the others, and an asynchronous vpp_ok never cuts an assist phase. assist itself changes only just after a rising CLK edge, while p2 falls and before p1 can rise behind the dead time, so it cuts no phase either. The first gate of both the boost and the assist pair is 0.5 um wide. p1 and p2 then carry the same gate load as in the first cut, so the hold unit's edges and the idle latch cost do not move. The boost pair is scaled to its two units (final stage 28 um and 14 um), and the assist pair to one (14 um and 7 um), so the switched rail sees the same edge current as before. Both sit behind the sleep switch, and MZ5 and MZ6 hold PH1A and PH2A low in power-down. One timing exception remains. At typical the sequencer's assist edge reaches the clock buffer 1.46 ns after CLK crosses mid-rail, which is also when p1 rises in continuous pumping, so a falling assist can shorten one PH1A pulse. This happens only when PD or TIMEOUT ends a wake in RAMP or CONNECT while vpp_ok is low. The normal fall of assist comes two cycles after vpp_ok rose, when the latch has already stopped both phases. The boost pair of the first cut has the same race. A latch on ASSIST and BOOST, transparent while CLK is low, would close it, but its clock load would run in hold at about 24 nA per fF. In a scratch deck with the first-cut clock buffer beside the new one, each with its own doubler loads, the VDD current was 28.908 uA against 28.908 uA with the hold unit pumping and 224.7 nA against 224.7 nA with the pump gated (typical), and 11.14 nA against 10.90 nA in power-down (fast_hot).
+- **Hold run at typical, 100 nA, stops after the share (open).** With the assist unit, *hold at typical* with 100 nA on VPP stops with "timestep too small" at 4.169 us, naming the ``isolbox`` of the hold unit's stage 2. At that moment CLK is high and 7 ns from its falling edge, every phase is quiet, vpp_ok is half way through its fall after the share (0.75 V) and the comparator's DECIDE node creeps through 0.49 V. This is the stop described under RV2, met here in the nominal run because the falling vpp_ok now sits a few nanoseconds later against the clock. The first cut passed this run. The fix belongs to the comparator's output edge (RV2), and the typical hold rows at 100 nA cannot be measured on this design until it lands.
+- **Dead reference at fast_hot (RV5, open).** With VREF held at VDD through the fixture's 10 kOhm, the comparator never trips and the pump runs unregulated until TIMEOUT. GATE stays at 0 V, because gate_en waits for CONNECT. The figures of *vref_high at fast_hot* are below. Most of the time above 3.3 V comes after TIMEOUT, because in OFF only the 1 uA load discharges VPP, at 17.4 mV/us.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Value
+     * - VPP passes 3.3 V, after release
+       - 2.88 us
+     * - VPP peak
+       - 3.722 V
+     * - TIMEOUT, after release
+       - 12.90 us
+     * - Pump stopped (pump_en low), after release
+       - 13.30 us
+     * - VPP back under 3.3 V, after release
+       - 32.2 us
+     * - Time above 3.3 V
+       - 29.35 us
+     * - Highest GATE voltage
+       - 0.5 mV
+
+  The deck stops the clock 300 cycles after power-up, once the sequencer sits in OFF with TIMEOUT set. Its own clock gate and the clock buffer's sleep switch are then shut, so only the decay on the load remains. The decay runs with a 20 ns largest step. Against a run with a 1 ns largest step to 50 us, the peak moved by 0.8 mV and the time above 3.3 V by 0.05 us. The run still takes 410 s of CPU, over the 5 minutes planned for one whole-circuit run, because the four units pump unregulated for 12.4 us at about 300 time points a cycle. ``reltol=3e-4`` in the deck stopped it with "timestep too small" at 2.70 us on the same ``isolbox`` junction, so the tolerance stays as configured.
+
 Run time
 --------
 
-Each bench runs single-threaded. The times below are the wall times of ``signoff sim`` runs with at most six runs sharing eight cores, so each run had a core of its own and the time is close to its CPU time. The power-down bench has rows at fast_hot only, so its time is given there.
+Each bench runs single-threaded. The times below are the wall times of ``signoff sim`` runs with at most six runs sharing eight cores, so each run had a core of its own and the time is close to its CPU time. The power-down bench has rows at fast_hot only, so its time is given there. The wake and vref_high rows are the CPU times of single runs with the assist unit in place.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +118,19 @@ Each bench runs single-threaded. The times below are the wall times of ``signoff
    * - wake
      - typical
      - 14 us
-     - 235 s
+     - 224 s
+   * - wake
+     - slow_cold
+     - 14 us
+     - 256 s
+   * - wake
+     - fast_hot
+     - 14 us
+     - 208 s
+   * - vref_high
+     - fast_hot
+     - 36 us
+     - 410 s
    * - hold, 100 nA
      - typical
      - 80 us
@@ -83,4 +156,4 @@ Each bench runs single-threaded. The times below are the wall times of ``signoff
      - 6 us
      - 1 s
 
-The whole circuit costs about 11 to 17 s of CPU for each simulated microsecond, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer (79 transistors) and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping. The mismatch rows run the 1 uA hold 30 times, and the whole ``signoff run`` of CI took 2561 s for its spec check on eight cores. That is over the 30 minutes that CI aims at, and a two-core machine would need about four times as long.
+The whole circuit costs about 11 to 17 s of CPU for each simulated microsecond, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping. The mismatch rows run the 1 uA hold 30 times, and the whole ``signoff run`` of CI took 2561 s for its spec check on eight cores. That is over the 30 minutes that CI aims at, and a two-core machine would need about four times as long.

@@ -1,10 +1,10 @@
-// Directed cases of the sequencer's clock gate, timeout and comparator proof.
+// Directed cases of the sequencer's clock gate, timeout, comparator proof and assist unit.
 `timescale 1ns / 1ps
 
 module sequencer_cases;
 
   logic clk = 0, rst_n = 0, pd = 1, vpp_ok = 0;
-  logic bias_en, div_en, pump_en, boost, gate_en, ready, timeout;
+  logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout;
   int failures = 0;
   int checks = 0;
 
@@ -14,6 +14,7 @@ module sequencer_cases;
 
   // STAND-IN FOR THE ANALOG LOOP
   // level is the rail, which the pump raises, the load lowers and the gate's charge share cuts to 6/7.
+  // The hold unit adds 2 a cycle, the two boost units 4 and the assist unit 2.
   // vpp_ok reads it with hysteresis, and reads 0 while the divider is open.
   int level = 0;
   bit stuck_low = 0, stuck_high = 0;
@@ -21,7 +22,7 @@ module sequencer_cases;
   always @(posedge clk) begin
     gate_last <= gate_en;
     if (gate_en && !gate_last) level <= level * 6 / 7;
-    else if (pump_en && !vpp_ok) level <= level + (boost ? 8 : 2);
+    else if (pump_en && !vpp_ok) level <= level + 2 + (boost ? 4 : 0) + (assist ? 2 : 0);
     else if (level > 0) level <= level - 1;
   end
   always @(negedge clk) begin
@@ -52,6 +53,20 @@ module sequencer_cases;
     end
   endtask
 
+  typedef enum {BOOST, GATE_EN, VPP_OK} watched_t;
+
+  task automatic wait_for(input watched_t name, input logic value, input int limit, output bit seen);
+    seen = 0;
+    for (int cycle = 0; cycle < limit && !seen; cycle++) begin
+      @(posedge clk);
+      case (name)
+        BOOST:   seen = boost === value;
+        GATE_EN: seen = gate_en === value;
+        VPP_OK:  seen = vpp_ok === value;
+      endcase
+    end
+  endtask
+
   bit seen;
 
   initial begin
@@ -61,7 +76,7 @@ module sequencer_cases;
     rst_n = 1;
     wait_ready(256, seen);
     check(seen, "wake after reset released with PD low");
-    check(gate_en && pump_en && !boost && !timeout, "ON outputs");
+    check(gate_en && pump_en && !boost && !assist && !timeout, "ON outputs");
 
     // SHORT PD PULSE IN ON
     #10 pd = 1;
@@ -120,6 +135,62 @@ module sequencer_cases;
     pd = 0;
     wait_ready(300, seen);
     check(seen && !timeout, "re-wake with the rail still charged");
+
+    check(!assist, "assist low in ON after a charged re-wake");
+
+    // ASSIST UNIT THROUGH A WAKE
+    pd = 1;
+    wait_cycles(20);
+    check(!assist, "assist low in OFF");
+    @(negedge clk) level = 0;
+    pd = 0;
+    wait_for(BOOST, 1, 100, seen);
+    check(seen && assist && !gate_en, "assist high with boost in RAMP");
+    wait_for(GATE_EN, 1, 200, seen);
+    check(seen && assist && !boost, "assist still high as CONNECT starts");
+    wait_for(VPP_OK, 0, 20, seen);
+    wait_cycles(3);
+    check(seen && assist && gate_en && !ready, "assist held through the charge share");
+    wait_for(VPP_OK, 1, 100, seen);
+    wait_cycles(2);
+    check(seen && assist, "assist held until the rising vpp_ok is synchronised");
+    wait_cycles(2);
+    check(!assist && gate_en && !ready, "assist low in CONNECT after the rising vpp_ok");
+    wait_ready(100, seen);
+    check(seen && !assist, "assist low in ON");
+    pd = 1;
+    wait_cycles(4);
+    check(!assist && !gate_en, "assist low in DRAIN");
+
+    // PD DURING RAMP
+    wait_cycles(20);
+    @(negedge clk) level = 0;
+    pd = 0;
+    wait_for(BOOST, 1, 100, seen);
+    wait_cycles(3);
+    pd = 1;
+    wait_cycles(4);
+    check(seen && !assist && !boost, "assist low in DRAIN after PD in RAMP");
+    wait_cycles(16);
+    check(!assist && !pump_en, "assist low in OFF after PD in RAMP");
+
+    // ASSIST AFTER TIMEOUT
+    stuck_low = 1;
+    pd = 0;
+    wait_cycles(100);
+    check(assist && boost, "assist high in a long RAMP");
+    wait_cycles(170);
+    check(timeout && !assist, "assist low after timeout with vpp_ok stuck low");
+    stuck_low = 0;
+    pd = 1;
+    wait_cycles(20);
+    stuck_high = 1;
+    pd = 0;
+    wait_cycles(100);
+    check(assist && gate_en && !ready, "assist held in CONNECT with vpp_ok stuck high");
+    wait_cycles(170);
+    check(timeout && !assist, "assist low after timeout with vpp_ok stuck high");
+    stuck_high = 0;
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;

@@ -153,3 +153,60 @@ def test_missing_column_fails(tmp_path):
     time, waves = wake_waves(release=1e-6, gate_at=3e-6, gate_rise=1e-6)
     path = write(tmp_path / "wake.txt", time, {"pd": waves["pd"], "gate": waves["gate"], "vpp": waves["vpp"]})
     assert measure.main(["wake", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
+# REFERENCE STUCK HIGH
+
+def vref_high_waves(vpp_points, timeout_at=13.9e-6, gate_glitch=0.0, stop=50e-6):
+    time = np.linspace(0, stop, 50001)
+    pd = step(time, 1e-6, VDD, 0)
+    vpp = np.interp(time, *zip(*vpp_points))
+    timeout = step(time, timeout_at, 0, VDD) if timeout_at else np.zeros_like(time)
+    gate = np.where((time > 0.5e-6) & (time < 0.6e-6), gate_glitch, 0.0)
+    return time, {"pd": pd, "timeout": timeout, "vpp": vpp, "gate": gate}
+
+
+def test_vref_high_known_answer():
+    points = [(0, 0), (1e-6, 0), (4e-6, 3.7), (14e-6, 3.7), (44e-6, 2.5), (50e-6, 2.5)]
+    figures = measure.vref_high(*vref_high_waves(points, gate_glitch=0.04), VDD)
+    rise = 1e-6 + 3e-6 * 3.3 / 3.7
+    fall = 14e-6 + 30e-6 * 0.4 / 1.2
+    assert figures["over_limit_us"] == pytest.approx((fall - rise) * 1e6, abs=0.01)
+    assert figures["vpp_peak_v"] == pytest.approx(3.7)
+    assert figures["timeout_time_us"] == pytest.approx(12.9, abs=0.01)
+    assert figures["gate_max_v"] == pytest.approx(0.04)
+
+
+def test_vref_high_adds_excursions_in_both_orders():
+    short_first = [(0, 0), (1e-6, 2.5), (2e-6, 3.5), (3e-6, 2.5), (10e-6, 2.5), (14e-6, 3.9), (18e-6, 2.5), (50e-6, 2.5)]
+    long_first = [(0, 0), (1e-6, 2.5), (5e-6, 3.9), (9e-6, 2.5), (10e-6, 2.5), (11e-6, 3.5), (12e-6, 2.5), (50e-6, 2.5)]
+    expected = 1e-6 * 0.2 / 1.0 * 2 + 4e-6 * 0.6 / 1.4 * 2
+    for points in (short_first, long_first):
+        figures = measure.vref_high(*vref_high_waves(points), VDD)
+        assert figures["over_limit_us"] == pytest.approx(expected * 1e6, abs=0.01)
+        assert figures["vpp_peak_v"] == pytest.approx(3.9)
+
+
+def test_vref_high_counts_nothing_before_release():
+    points = [(0, 3.6), (0.8e-6, 3.6), (0.9e-6, 2.5), (50e-6, 2.5)]
+    figures = measure.vref_high(*vref_high_waves(points), VDD)
+    assert figures["over_limit_us"] == 0
+    assert figures["vpp_peak_v"] == pytest.approx(2.5)
+
+
+def test_vref_high_fails_while_vpp_stays_up():
+    points = [(0, 0), (1e-6, 0), (4e-6, 3.7), (50e-6, 3.4)]
+    with pytest.raises(measure.MeasureError):
+        measure.vref_high(*vref_high_waves(points), VDD)
+
+
+def test_vref_high_needs_timeout():
+    points = [(0, 0), (1e-6, 0), (4e-6, 3.7), (14e-6, 3.7), (44e-6, 2.5), (50e-6, 2.5)]
+    with pytest.raises(measure.MeasureError):
+        measure.vref_high(*vref_high_waves(points, timeout_at=None), VDD)
+
+
+def test_vref_high_missing_column_fails(tmp_path):
+    time, waves = vref_high_waves([(0, 0), (50e-6, 0)])
+    path = write(tmp_path / "vref_high.txt", time, {"pd": waves["pd"], "vpp": waves["vpp"], "gate": waves["gate"]})
+    assert measure.main(["vref_high", "--file", str(path), "--vdd", "1.2"]) == 1
