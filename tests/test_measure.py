@@ -210,3 +210,9 @@ def test_vref_high_missing_column_fails(tmp_path):
     time, waves = vref_high_waves([(0, 0), (50e-6, 0)])
     path = write(tmp_path / "vref_high.txt", time, {"pd": waves["pd"], "vpp": waves["vpp"], "gate": waves["gate"]})
     assert measure.main(["vref_high", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
+def test_vref_high_garbled_file_fails(tmp_path):
+    path = tmp_path / "vref_high.txt"
+    path.write_text("time pd timeout vpp gate\n0 1.32 0 0 0\n1e-9 1.32 0 3.3V 0\n")
+    assert measure.main(["vref_high", "--file", str(path), "--vdd", "1.32"]) == 1
