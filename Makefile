@@ -10,7 +10,7 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(XSCHEM_HOME)/.xschem build/netlist
 	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }

@@ -9,14 +9,16 @@ vlogic vlogic 0 {vdd}
 * VPP FROM THE RESERVOIR
 * The wake edges come first, a 1.6 V/us ramp from 0 V and a 0.43 V step down with a 5 ns edge.
 * Then 10 mV/us up and down through both thresholds, 0.2 V/us up for the loop delay,
-* a flat hold at 2.455 V and power-down.
+* a flat hold at 2.455 V and power-down. Last, VPP falls to its rest level of 0.88 V.
 vsource source 0 pwl(0 0 1u 0 2.625u 2.6 4u 2.6 4.005u 2.17 6u 2.17 6.1125u 2.35
-+ 30u 2.35 51u 2.56 53u 2.56 74u 2.35 76u 2.35 77.25u 2.6 80u 2.6 80.725u 2.455 130u 2.455)
++ 30u 2.35 51u 2.56 53u 2.56 74u 2.35 76u 2.35 77.25u 2.6 80u 2.6 80.725u 2.455 130u 2.455
++ 131u 0.88 150u 0.88)
 rsource source vpp 100
 creservoir vpp 0 60p
 
 * CONTROLS
-venb enb_source 0 pwl(0 0 120u 0 120.01u 2.455)
+* ENB follows VPP down, then floats to 0.23 V once VPP is too low for the shifter to hold it.
+venb enb_source 0 pwl(0 0 120u 0 120.01u 2.455 130u 2.455 131u 0.88 135u 0.23)
 renb enb_source enb 5k
 ven en_source 0 pwl(0 0 0.1u 0 0.101u {vdd} 120u {vdd} 120.001u 0)
 xenbuf en en_source vlogic 0 sg13g2_buf_1
@@ -29,14 +31,14 @@ ibias 0 ibias pwl(0 100n 120u 100n 120.01u 0)
 rbias ibias 0 1g
 
 * DETECTOR
-xdivider vpp enb tap 0 divider
+xdivider vpp enb en tap vdd 0 divider
 xcomparator tap vref ibias en vpp_ok vdd 0 comparator
 xsync sync vpp_ok vlogic 0 sg13g2_inv_1
 xclockgate gate_enable vpp_ok vlogic 0 sg13g2_inv_1
 
 .control
-save vpp tap vpp_ok vdd vvdd#branch
-tran 5n 130u
+save vpp tap vpp_ok vdd vvdd#branch vsource#branch
+tran 5n 150u
 
 * TAP ERROR
 * Largest deviation of the tap from its settled share of VPP, from VPP passing 1.8 V
@@ -80,5 +82,14 @@ echo "tap_off_mv = $&tap_off_mv"
 meas tran vpp_ok_off find v(vpp_ok) at=129.9u
 let vpp_ok_off_mv = 1000 * abs(vpp_ok_off)
 echo "vpp_ok_off_mv = $&vpp_ok_off_mv"
+
+* POWER-DOWN AT REST
+* The top switch conducts here, so only the guard keeps the divider from drawing current.
+meas tran idiv_rest avg i(vsource) from=145u to=150u
+let idiv_rest_na = -1e9 * idiv_rest
+echo "idiv_rest_na = $&idiv_rest_na"
+meas tran tap_rest find v(tap) at=150u
+let tap_rest_mv = 1000 * abs(tap_rest)
+echo "tap_rest_mv = $&tap_rest_mv"
 .endc
 .end

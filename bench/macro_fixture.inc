@@ -8,7 +8,9 @@ vddx vddx 0 pwl(0 0 200n {vdd})
 
 * STIMULUS
 * Pulse sources through kit buffers on the bench's own supply give the ports real edges.
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk} {nclk})
+* The clock starts at tclock, which a deck may set after this file.
+.param tclock=0
+vclk clk_src 0 pulse(0 {vdd} {tclock} 1n 1n {tclk/2-1n} {tclk} {nclk})
 vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
 xclk clk clk_src vddx 0 sg13g2_buf_4
 xpd pd pd_src vddx 0 sg13g2_buf_1

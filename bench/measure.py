@@ -101,22 +101,46 @@ def hold(time, waves, vdd):
     return figures
 
 
-def powerdown(time, waves, vdd, settle):
-    """Mean supply currents from settle seconds after PD rises again, past the wake, to the end of the run."""
-    release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
+def powerdown(time, waves, vdd, settle, window):
+    """Supply currents at rest, in the last two windows before the release, and after the wake."""
+    powered = next_edge(time, waves["pd"], vdd / 2, "rise", time[0], "PD high from power-up")
+    release = next_edge(time, waves["pd"], vdd / 2, "fall", powered, "PD release")
+    if release - 2 * window < powered:
+        raise MeasureError("the rest before the release is shorter than two windows")
+    ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", release, "READY after the release")
     down = next_edge(time, waves["pd"], vdd / 2, "rise", release, "PD rising after the wake")
+    if ready_up > down:
+        raise MeasureError("PD rose again before READY, so the wake did not finish")
     if down + settle >= time[-1]:
         raise MeasureError("the run ends before power-down has settled")
+
+    # AT REST
+    supply = -waves["i(vdd)"]
+    sequencer = -waves["i(vddseq)"]
+    earlier = average(time, supply, release - 2 * window, release - window)
+    rest = average(time, supply, release - window, release)
+    rest_sequencer = average(time, sequencer, release - window, release)
+
+    # AFTER THE WAKE
+    after = average(time, supply, down + settle, time[-1])
+    after_sequencer = average(time, sequencer, down + settle, time[-1])
+
+    asleep = ((time > powered) & (time < release)) | (time > down)
     return {
-        "ivdd_pd_na": average(time, -waves["i(vdd)"], down + settle, time[-1]) * 1e9,
-        "iseq_pd_na": average(time, -waves["i(vddseq)"], down + settle, time[-1]) * 1e9,
+        "ivdd_pd_na": max(rest, after) * 1e9,
+        "iseq_pd_na": max(rest_sequencer, after_sequencer) * 1e9,
+        "ivdd_rest_na": rest * 1e9,
+        "ivdd_settle_na": abs(rest - earlier) * 1e9,
+        "ivdd_after_wake_na": after * 1e9,
+        "vpp_rest_v": average(time, waves["vpp"], release - window, release),
+        "tap_pd_max_v": waves["tap"][asleep].max(),
     }
 
 
 BENCHES = {
     "wake": (wake, ["pd", "gate", "vpp", "ready"]),
     "hold": (hold, ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
-    "powerdown": (powerdown, ["pd", "i(vdd)", "i(vddseq)"]),
+    "powerdown": (powerdown, ["pd", "ready", "vpp", "tap", "i(vdd)", "i(vddseq)"]),
 }
 
 
@@ -126,12 +150,15 @@ def main(argv=None):
     parser.add_argument("--file", help="waveform file (default: BENCH.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--settle-us", type=float, default=4.0)
+    parser.add_argument("--window-us", type=float, default=100.0)
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     path = args.file or Path(os.environ["SIGNOFF_DIR"]) / f"{args.bench}.txt"
     function, names = BENCHES[args.bench]
-    extra = {"settle": args.settle_us * 1e-6} if args.bench == "powerdown" else {}
+    extra = {}
+    if args.bench == "powerdown":
+        extra = {"settle": args.settle_us * 1e-6, "window": args.window_us * 1e-6}
     try:
         time, waves = read_waveforms(path, names)
         figures = function(time, waves, vdd, **extra)

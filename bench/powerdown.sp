@@ -1,19 +1,29 @@
-* Huarail power-down after wake and hold
+* Huarail power-down at rest, then after a wake
 .include $ROOT/spice/huarail.spice
 .include $ROOT/bench/macro_fixture.inc
 
-* The clock stops 32 cycles after PD rises, as the interface allows.
-.param vdd=1.2 iload=1u
-.param tclk=50n trelease=1u tdown=12u tstop=20u nclk={floor(tdown/tclk)+32}
+* PD is high from power-up and the clock is stopped until just before the release, so VPP
+* settles through the doublers' precharge devices. The clock then runs until 32 cycles after
+* PD rises again, as the interface allows.
+.param vdd=1.2 iload=0
+.param tclk=50n trest=600u trelease={trest+0.5u} tdown={trelease+10u} tstop={tdown+8u}
+.param tclock={trelease-0.5u} nclk={floor((tdown-tclock)/tclk)+32}
 vpd pd_src 0 pwl(0 0 200n {vdd} {trelease} {vdd} {trelease+1n} 0 {tdown} 0 {tdown+1n} {vdd})
 
-.tran 1n {tstop} uic
+* VPP LOAD
+* 1 uA while awake. The tile's consumers of VPP are off in power-down, so none there.
+iawake vpp 0 pwl(0 0 {trelease} 0 {trelease+10n} 1u {tdown} 1u {tdown+10n} 0)
+
+* The 200 ns largest step keeps the quiet rest cheap. Clock edges are breakpoints, so the
+* wake is still resolved edge by edge.
+.tran 10n {tstop} 0 200n uic
 
 .control
-save pd gate vpp ready vdd#branch vddseq#branch
+save pd gate vpp ready xdut.tap vdd#branch vddseq#branch
 run
+let tap = v(xdut.tap)
 set wr_singlescale
 set wr_vecnames
-wrdata powerdown.txt pd gate vpp ready i(vdd) i(vddseq)
+wrdata powerdown.txt pd gate vpp ready tap i(vdd) i(vddseq)
 .endc
 .end

@@ -26,6 +26,54 @@ Detector
 - **IBIAS pin with the bias switch open.** An ideal 100 nA source drove the pin to 3.8 V, onto a thin-oxide gate. The benches feed IBIAS from a PMOS mirror on their own supply, so the pin stays below VDD. The system's bias generator must have the same compliance.
 - **Tail current higher than designed.** In weak inversion the tail mirror gives about 340 nA instead of 300 nA, because its drain voltage differs from the diode's. It is counted in ``ivdd_ua`` and left as is.
 
+Power-down
+----------
+
+In power-down the sequencer holds div_en low, shifter #2 drives ENB to VPP, and the divider's top switch (MTOP) opens. A guard PMOS (MGUARD) in series with MTOP is driven from div_en through an hv inverter on VDD, so its gate sits at VDD in power-down. The string itself is never opened, which keeps the tap at most a quarter of TOP at every moment.
+
+- **Divider on at rest (RV3).** With PD held from power-up at fast_hot and no load, VPP rests at VDD less a threshold, fed through the doublers' precharge devices. Shifter #2 cannot hold ENB high there, because its blocking PMOS has its gate near VDD, above VPP. ENB floated to 0.23 V, MTOP conducted, and the divider drew about 118 nA from VPP. The power-down bench then averaged 4 to 8 us after PD rose, with VPP still near 2.4 V, and read 25.6 nA. The power-down bench described below, run on the previous divider, reads 138.1 nA at rest with VPP at 0.768 V (*powerdown at fast_hot*). The comparator bench, with VPP at 0.88 V and ENB at 0.23 V, reads 88, 66 and 135 nA from VPP at typical, slow_cold and fast_hot.
+- **Guard in the VDD domain.** At rest VPP lies below VDD by construction, so MGUARD, with its gate at VDD, is off whatever ENB does. Above VDD plus a PMOS threshold the shifter's blocking PMOS conducts, holds ENB at VPP and keeps MTOP off as before. Both are hv PMOS with their gates at VDD or below, so wherever the guard conducts the shifter holds ENB at VPP. The guard's n-well on VPP only raises its threshold. With the guard off the string discharges TOP and the tap to 0 V, so the speed-up capacitors start every wake empty, as they do after DRAIN.
+- **Foot switch turned down.** A VDD-domain switch at the foot of the string stops the current for any VPP, but with MTOP conducting and no current in the string, every node of it floats up to VPP, about 0.88 V at rest at fast_hot. That is safe for the comparator's thin-oxide input, but it is above VREF. The sequencer requires vpp_ok low at the end of SETTLE's discharge cycles (second review, SR2), so a wake from rest would end in TIMEOUT, and the floating charge on the lower capacitor would take about 12 us to leave through the string (about 1.2 MOhm seen from the tap at fast_hot, on 9.8 pF). Clearing the tap from the VDD domain would bring back the current through the upper string.
+- **Series switch size.** With MTOP at 30 um and MGUARD at 60 um, tap_error_mv at typical rose from 3.74 to 6.09 mV, because the pair's resistance carries the step current into the speed-up capacitors. Both are now 80 um. The larger ENB load (80 um of hv gate instead of 30 um) only slows shifter #2's edges, which no timing depends on.
+- **One more RAMP cycle at typical.** With the guarded divider VPP rose slightly slower in RAMP (5.6 mV lower at 3 us in a rerun of both wake decks to 5 us with more nodes saved), so vpp_ok rose 7 ns later, after the clock gate had sampled its enable, and one more boost cycle ran. VPP peaked at 2.654 V instead of 2.618 V, GATE reached 90% at 2.92 us instead of 3.34 us, and READY came at 6.00 us instead of 6.20 us (*wake at typical*, both dividers). The wake figures move by whole clock cycles with changes this small, as RV4 describes.
+- **VPP load in power-down.** The tile's consumers of VPP are off in power-down, so the bench loads VPP with 1 uA only while PD is low. After a wake VPP then falls only through its own leakage, 2.3 mV per 100 us at fast_hot (about 1.6 nA on 70 pF, in a trial run of the power-down deck with 400 us of power-down after a wake), and would take about 70 ms to reach rest. A load that drains it faster would be fed from VDD through the precharge devices once VPP reached rest and would be counted as power-down current. The bench therefore holds PD from power-up with the clock stopped for 600 us, where VPP reaches rest from below, judges the last two 100 us windows, then wakes the macro and judges 4 us to 8 us after PD rises again, with VPP still charged. ``ivdd_pd_na`` is the larger of the two.
+- **Rest still creeps.** In the last window VPP still rises 6.5 mV per 100 us, so about 4 nA of the rest current charges the reservoir. The rest figure is an upper bound on the leakage.
+
+The figures of both dividers, from *powerdown at fast_hot* and *comparator* at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous divider
+     - Guarded divider
+   * - VDD current at rest (nA)
+     - 138.1
+     - 23.5
+   * - Change between the last two rest windows (nA)
+     - 1.07
+     - 0.14
+   * - VPP at rest (V)
+     - 0.768
+     - 0.877
+   * - VDD current 4 to 8 us after PD rises again (nA)
+     - 26.2
+     - 26.2
+   * - Sequencer buffers in power-down (nA)
+     - 57.4
+     - 57.4
+   * - Highest tap while PD is high (V)
+     - 0.617
+     - 0.617
+   * - Divider current from VPP at rest, typical, slow_cold, fast_hot (nA)
+     - 88, 66, 135
+     - 0.010, 0.010, 0.019
+   * - tap_error_mv, typical, slow_cold, fast_hot
+     - 3.74, 6.44, 3.40
+     - 2.82, 5.25, 3.42
+
+The highest tap while PD is high is the tap in DRAIN, before div_en falls. At rest the tap reads 0.03 mV or less (*comparator*). The wake from rest in the same run reaches READY 4.70 us after the release, against 4.65 us from 0 V in the wake bench, so the comparator's proof in SETTLE still passes. At fast_hot tap_error_mv is set by the residual after the step, which follows the capacitor ratio, and the added drain capacitance moves it by 0.02 mV. The detector thresholds moved by at most 0.1 mV and the loop delay by at most 0.2 ns at each corner. The comparator bench's ``ivdd_pd_na`` now includes the guard inverter, which adds at most 0.06 nA.
+
 Level shifter and driver
 ------------------------
 
@@ -68,16 +116,16 @@ Each bench runs single-threaded. The times below are the wall times of ``signoff
      - 543 s
    * - powerdown
      - fast_hot
-     - 20 us
-     - 222 s
+     - 618.5 us (20 us before the rest was added)
+     - 179 s (222 s)
    * - pump
      - typical
      - 10.5 us
      - 235 s
    * - comparator
      - typical
-     - 130 us
-     - 9 s
+     - 150 us
+     - 11 s
    * - shifter
      - typical
      - 6 us

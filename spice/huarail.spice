@@ -35,7 +35,7 @@ xreservoir VPP VSS vppcap
 
 * DETECTOR
 xshift_div div_en div_on div_enb VDD VPP VSS shifter
-xdivider VPP div_enb tap VSS divider
+xdivider VPP div_enb div_en tap VDD VSS divider
 xcomparator tap VREF IBIAS bias_en vpp_ok VDD VSS comparator
 
 * GATE PATH

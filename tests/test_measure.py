@@ -106,27 +106,89 @@ def test_hold_with_too_few_bursts_gives_no_current():
 
 # POWER-DOWN
 
+WINDOW = 2e-6
+SETTLE = 4e-6
+
+
+def powerdown_waves(rest_first, rest_last, after, release=10e-6, ready_at=14e-6, down=20e-6):
+    """PD high from power-up, a release with a wake, PD high again to 30 us.
+
+    The macro answers the release 0.1 us late, as the sequencer does after its synchroniser.
+    """
+    time = np.linspace(0, 30e-6, 30001)
+    pd = step(time, 0.1e-6, 0, VDD) - step(time, release, 0, VDD) + step(time, down, 0, VDD)
+    awake = release + 0.1e-6
+    supply = np.select(
+        [time < 6e-6, time < 8e-6, time < awake, time < down, time < down + SETTLE],
+        [80e-9, rest_first, rest_last, 5e-6, 300e-9],
+        after,
+    )
+    sequencer = np.select([time < awake, time < down], [3e-9, 1e-6], 5e-9)
+    vpp = np.select([time < awake, time < down], [0.85, 2.5], 2.45)
+    tap = np.select([time < awake, time < down], [0.0, 0.7], 0.0)
+    tap[(time > down) & (time < down + 0.3e-6)] = 0.62
+    ready = step(time, ready_at, 0, VDD) - step(time, down + 0.2e-6, 0, VDD)
+    return time, {"pd": pd, "ready": ready, "vpp": vpp, "tap": tap, "i(vdd)": -supply, "i(vddseq)": -sequencer}
+
+
 def test_powerdown_known_answer():
-    time = np.linspace(0, 20e-6, 2001)
-    pd = step(time, 0.1e-6, 0, VDD) - step(time, 1e-6, 0, VDD) + step(time, 10e-6, 0, VDD)
-    ivdd = np.where(time < 12e-6, 5e-6, 150e-9)
-    figures = measure.powerdown(time, {"pd": pd, "i(vdd)": -ivdd, "i(vddseq)": -np.full_like(time, 3e-9)}, VDD, 4e-6)
-    assert figures["ivdd_pd_na"] == pytest.approx(150, rel=1e-3)
-    assert figures["iseq_pd_na"] == pytest.approx(3, rel=1e-3)
+    figures = measure.powerdown(*powerdown_waves(30e-9, 25e-9, 40e-9), VDD, SETTLE, WINDOW)
+    assert figures["ivdd_pd_na"] == pytest.approx(40, rel=1e-3)
+    assert figures["ivdd_rest_na"] == pytest.approx(25, rel=1e-3)
+    assert figures["ivdd_settle_na"] == pytest.approx(5, rel=1e-2)
+    assert figures["ivdd_after_wake_na"] == pytest.approx(40, rel=1e-3)
+    assert figures["iseq_pd_na"] == pytest.approx(5, rel=1e-3)
+    assert figures["vpp_rest_v"] == pytest.approx(0.85)
+    assert figures["tap_pd_max_v"] == pytest.approx(0.62)
 
 
-def test_powerdown_needs_release_first():
-    time = np.linspace(0, 20e-6, 2001)
-    pd = step(time, 10e-6, 0, VDD)
+def test_powerdown_takes_the_worse_state_in_both_orders():
+    after_worse = measure.powerdown(*powerdown_waves(25e-9, 25e-9, 40e-9), VDD, SETTLE, WINDOW)
+    rest_worse = measure.powerdown(*powerdown_waves(40e-9, 40e-9, 25e-9), VDD, SETTLE, WINDOW)
+    assert after_worse["ivdd_pd_na"] == pytest.approx(40, rel=1e-3)
+    assert rest_worse["ivdd_pd_na"] == pytest.approx(40, rel=1e-3)
+    assert rest_worse["ivdd_rest_na"] == pytest.approx(40, rel=1e-3)
+
+
+def test_powerdown_settling_in_both_directions():
+    falling = measure.powerdown(*powerdown_waves(30e-9, 25e-9, 10e-9), VDD, SETTLE, WINDOW)
+    rising = measure.powerdown(*powerdown_waves(25e-9, 30e-9, 10e-9), VDD, SETTLE, WINDOW)
+    assert falling["ivdd_settle_na"] == pytest.approx(5, rel=1e-2)
+    assert rising["ivdd_settle_na"] == pytest.approx(5, rel=1e-2)
+    assert rising["ivdd_rest_na"] == pytest.approx(30, rel=1e-3)
+
+
+def test_powerdown_needs_a_finished_wake():
+    time, waves = powerdown_waves(25e-9, 25e-9, 25e-9)
+    waves["ready"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
-        measure.powerdown(time, {"pd": pd, "i(vdd)": -np.ones_like(time), "i(vddseq)": -np.ones_like(time)}, VDD, 4e-6)
-
-
-def test_powerdown_needs_settled_window():
-    time = np.linspace(0, 12e-6, 1201)
-    pd = VDD - step(time, 1e-6, 0, VDD) + step(time, 10e-6, 0, VDD)
+        measure.powerdown(time, waves, VDD, SETTLE, WINDOW)
     with pytest.raises(measure.MeasureError):
-        measure.powerdown(time, {"pd": pd, "i(vdd)": -np.ones_like(time), "i(vddseq)": -np.ones_like(time)}, VDD, 4e-6)
+        measure.powerdown(*powerdown_waves(25e-9, 25e-9, 25e-9, ready_at=22e-6, down=20e-6), VDD, SETTLE, WINDOW)
+
+
+def test_powerdown_needs_rest_before_the_release():
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(*powerdown_waves(25e-9, 25e-9, 25e-9, release=3e-6, ready_at=8e-6), VDD, SETTLE, WINDOW)
+
+
+def test_powerdown_needs_settled_window_after_the_wake():
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(*powerdown_waves(25e-9, 25e-9, 25e-9, down=27e-6), VDD, SETTLE, WINDOW)
+
+
+def test_powerdown_command_without_tap_fails(tmp_path):
+    time, waves = powerdown_waves(25e-9, 25e-9, 25e-9)
+    del waves["tap"]
+    path = write(tmp_path / "powerdown.txt", time, waves)
+    assert measure.main(["powerdown", "--file", str(path), "--vdd", "1.2", "--window-us", "2"]) == 1
+
+
+def test_powerdown_command_prints_figures(tmp_path, capsys):
+    time, waves = powerdown_waves(30e-9, 25e-9, 40e-9)
+    path = write(tmp_path / "powerdown.txt", time, waves)
+    assert measure.main(["powerdown", "--file", str(path), "--vdd", "1.2", "--window-us", "2"]) == 0
+    assert "ivdd_pd_na = 40" in capsys.readouterr().out
 
 
 # FILES

@@ -6,22 +6,24 @@ S {}
 E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VPP}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=ENB}
-C {opin.sym} -200 80 0 0 {name=p3 lab=TAP}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
-T {SWITCHES} 40 -90 0 0 0.4 0.4 {}
+C {ipin.sym} -200 80 0 0 {name=p5 lab=EN}
+C {opin.sym} -200 120 0 0 {name=p3 lab=TAP}
+C {iopin.sym} -200 160 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -200 200 0 0 {name=p4 lab=VSS}
+T {SWITCHES AND GUARD} 40 -90 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MTOP
 l=0.45u
-w=30u
-ng=3
+w=80u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 30 0 1 {name=l1 lab=TOP}
+C {lab_pin.sym} 120 30 0 1 {name=l1 lab=MID}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=ENB}
 C {lab_pin.sym} 120 -30 0 1 {name=l3 lab=VPP}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VPP}
-T {W 30u: 0.43 V steps in 10 ns pull 80 uA through it} 40 50 0 0 0.2 0.2 {}
+T {W 80u: with MGUARD, the step error of one 30u switch} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MCLEARTOP
 l=0.45u
 w=1u
@@ -48,6 +50,45 @@ C {lab_pin.sym} 680 0 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} 720 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l12 lab=VSS}
 T {W 1u: small, its leakage loads the tap} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MGUARD
+l=0.45u
+w=80u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -30 0 1 {name=l47 lab=MID}
+C {lab_pin.sym} 980 0 0 0 {name=l48 lab=GUARD}
+C {lab_pin.sym} 1020 30 0 1 {name=l49 lab=TOP}
+C {lab_pin.sym} 1020 0 0 1 {name=l50 lab=VPP}
+T {W 80u: off, gate at VDD, while VPP is below VDD} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MGUARDP
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -30 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1280 0 0 0 {name=l52 lab=EN}
+C {lab_pin.sym} 1320 30 0 1 {name=l53 lab=GUARD}
+C {lab_pin.sym} 1320 0 0 1 {name=l54 lab=VDD}
+T {guard driver: hv, pA off-leakage at fast, 85 C} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MGUARDN
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -30 0 1 {name=l55 lab=GUARD}
+C {lab_pin.sym} 1580 0 0 0 {name=l56 lab=EN}
+C {lab_pin.sym} 1620 30 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1620 0 0 1 {name=l58 lab=VSS}
+T {guard driver: hv, pA off-leakage at fast, 85 C} 1540 50 0 0 0.2 0.2 {}
 T {UPPER STRING} 40 150 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 100 240 0 0 {name=R1
 w=0.5u
