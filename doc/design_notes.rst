@@ -35,7 +35,7 @@ In power-down the sequencer holds div_en low, shifter #2 drives ENB to VPP, and 
 - **Guard in the VDD domain.** At rest VPP lies below VDD by construction, so MGUARD, with its gate at VDD, is off whatever ENB does. Above VDD plus a PMOS threshold the shifter's blocking PMOS conducts, holds ENB at VPP and keeps MTOP off as before. Both are hv PMOS with their gates at VDD or below, so wherever the guard conducts the shifter holds ENB at VPP. The guard's n-well on VPP only raises its threshold. With the guard off the string discharges TOP and the tap to 0 V, so the speed-up capacitors start every wake empty, as they do after DRAIN.
 - **Foot switch turned down.** A VDD-domain switch at the foot of the string stops the current for any VPP, but with MTOP conducting and no current in the string, every node of it floats up to VPP, about 0.88 V at rest at fast_hot. That is safe for the comparator's thin-oxide input, but it is above VREF. The sequencer requires vpp_ok low at the end of SETTLE's discharge cycles (second review, SR2), so a wake from rest would end in TIMEOUT, and the floating charge on the lower capacitor would take about 12 us to leave through the string (about 1.2 MOhm seen from the tap at fast_hot, on 9.8 pF). Clearing the tap from the VDD domain would bring back the current through the upper string.
 - **Series switch size.** With MTOP at 30 um and MGUARD at 60 um, tap_error_mv at typical rose from 3.74 to 6.09 mV, because the pair's resistance carries the step current into the speed-up capacitors. Both are now 80 um. The larger ENB load (80 um of hv gate instead of 30 um) only slows shifter #2's edges, which no timing depends on.
-- **One more RAMP cycle at typical.** With the guarded divider VPP rose slightly slower in RAMP (5.6 mV lower at 3 us in a rerun of both wake decks to 5 us with more nodes saved), so vpp_ok rose 7 ns later, after the clock gate had sampled its enable, and one more boost cycle ran. VPP peaked at 2.654 V instead of 2.618 V, GATE reached 90% at 2.92 us instead of 3.34 us, and READY came at 6.00 us instead of 6.20 us (*wake at typical*, both dividers). The wake figures move by whole clock cycles with changes this small, as RV4 describes. At fast_hot the wake moved by at most 0.05 us: GATE reached 90% at 2.27 us as before, READY came at 4.70 us instead of 4.65 us, and VPP peaked at 2.688 V instead of 2.697 V (*wake at fast_hot*, against the results table of the README).
+- **One more RAMP cycle at typical.** With the guarded divider VPP rose slightly slower in RAMP (5.6 mV lower at 3 us in a rerun of both wake decks to 5 us with more nodes saved), so vpp_ok rose 7 ns later, after the clock gate had sampled its enable, and one more boost cycle ran. VPP peaked at 2.654 V instead of 2.618 V, GATE reached 90% at 2.92 us instead of 3.34 us, and READY came at 6.00 us instead of 6.20 us (*wake at typical*, both dividers). The wake figures move by whole clock cycles with changes this small, as RV4 describes. At fast_hot the wake moved by at most 0.05 us: GATE reached 90% at 2.27 us as before, READY came at 4.70 us instead of 4.65 us, and VPP peaked at 2.688 V instead of 2.697 V (*wake at fast_hot*, against the results table of the README). At slow_cold GATE reached 90% at 4.03 us as before and READY came at 9.10 us instead of 9.05 us (*wake at slow_cold*).
 - **VPP load in power-down.** The tile's consumers of VPP are off in power-down, so the bench loads VPP with 1 uA only while PD is low. After a wake VPP then falls only through its own leakage, 2.3 mV per 100 us at fast_hot (about 1.6 nA on 70 pF, in a trial run of the power-down deck with 400 us of power-down after a wake), and would take about 70 ms to reach rest. A load that drains it faster would be fed from VDD through the precharge devices once VPP reached rest and would be counted as power-down current. The bench therefore holds PD from power-up with the clock stopped for 600 us, where VPP reaches rest from below, judges the last two 100 us windows, then wakes the macro and judges 4 us to 8 us after PD rises again, with VPP still charged. ``ivdd_pd_na`` is the larger of the two.
 - **Rest still creeps.** In the last window VPP still rises 6.5 mV per 100 us, so about 4 nA of the rest current charges the reservoir. The rest figure is an upper bound on the leakage.
 
