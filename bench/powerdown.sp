@@ -14,9 +14,10 @@ vpd pd_src 0 pwl(0 0 200n {vdd} {trelease} {vdd} {trelease+1n} 0 {tdown} 0 {tdow
 * 1 uA while awake. The tile's consumers of VPP are off in power-down, so none there.
 iawake vpp 0 pwl(0 0 {trelease} 0 {trelease+10n} 1u {tdown} 1u {tdown+10n} 0)
 
-* The 200 ns largest step keeps the quiet rest cheap. Clock edges are breakpoints, so the
-* wake is still resolved edge by edge.
-.tran 10n {tstop} 0 200n uic
+* A 20 ns largest step keeps the quiet rest cheap. It is no larger because ngspice sets the
+* smallest step at 1e-11 of the largest: with 200 ns the typical run stopped with
+* "timestep too small" 5.3 us into the wake.
+.tran 10n {tstop} 0 20n uic
 
 .control
 save pd gate vpp ready xdut.tap vdd#branch vddseq#branch
