@@ -37,7 +37,7 @@ In power-down the sequencer holds div_en low, shifter #2 drives ENB to VPP, and 
 - **Series switch size.** With MTOP at 30 um and MGUARD at 60 um, tap_error_mv at typical rose from 3.74 to 6.09 mV, because the pair's resistance carries the step current into the speed-up capacitors. Both are now 80 um. The larger ENB load (80 um of hv gate instead of 30 um) only slows shifter #2's edges, which no timing depends on.
 - **One more RAMP cycle at typical.** With the guarded divider VPP rose slightly slower in RAMP (5.6 mV lower at 3 us in a rerun of both wake decks to 5 us with more nodes saved), so vpp_ok rose 7 ns later, after the clock gate had sampled its enable, and one more boost cycle ran. VPP peaked at 2.654 V instead of 2.618 V, GATE reached 90% at 2.92 us instead of 3.34 us, and READY came at 6.00 us instead of 6.20 us (*wake at typical*, both dividers). The wake figures move by whole clock cycles with changes this small, as RV4 describes. At fast_hot the wake moved by at most 0.05 us: GATE reached 90% at 2.27 us as before, READY came at 4.70 us instead of 4.65 us, and VPP peaked at 2.688 V instead of 2.697 V (*wake at fast_hot*, against the results table of the README). At slow_cold GATE reached 90% at 4.03 us as before and READY came at 9.10 us instead of 9.05 us (*wake at slow_cold*).
 - **VPP load in power-down.** The tile's consumers of VPP are off in power-down, so the bench loads VPP with 1 uA only while PD is low. After a wake VPP then falls only through its own leakage, 2.3 mV per 100 us at fast_hot (about 1.6 nA on 70 pF, in a trial run of the power-down deck with 400 us of power-down after a wake), and would take about 70 ms to reach rest. A load that drains it faster would be fed from VDD through the precharge devices once VPP reached rest and would be counted as power-down current. The bench therefore holds PD from power-up with the clock stopped for 600 us, where VPP reaches rest from below, judges the last two 100 us windows, then wakes the macro and judges 4 us to 8 us after PD rises again, with VPP still charged. ``ivdd_pd_na`` is the larger of the two.
-- **Solver stop with a long largest step.** With a 200 ns largest step the power-down run at typical stopped with "timestep too small" 5.3 us into the wake, naming the ``isolbox`` of the hold unit. ngspice sets its smallest step at 1e-11 of the largest, so the long step also raised the floor at which it gives up. A 20 ns largest step runs through at typical and at fast_hot and keeps the 600 us rest at about 30,000 time points.
+- **Solver stop with a long largest step.** With a 200 ns largest step the power-down run at typical stopped with "timestep too small" 5.3 us into the wake, naming the ``isolbox`` of the hold unit. ngspice sets its smallest step at 1e-11 of the largest, so the long step also raised the floor at which it gives up. A 20 ns largest step runs through at typical and at fast_hot and keeps the 600 us rest at about 30,000 time points. At typical the run reads 4.7 nA at rest with VPP at 0.658 V, 10.6 nA after the wake and a change of 0.95 nA between the rest windows (*powerdown at typical*).
 - **Rest still creeps.** In the last window VPP still rises 6.5 mV per 100 us, so about 4 nA of the rest current charges the reservoir. The rest figure is an upper bound on the leakage.
 
 The figures of both dividers, from *powerdown at fast_hot* and *comparator* at each corner. The previous divider's power-down run used the 200 ns largest step, which gave the guarded divider the same figures within 0.01 nA:
