@@ -32,7 +32,7 @@ xopen ph1b ph2b vopen vdd 0 doubler cfly=0.5p
 
 * RUN
 .save v(vpp) v(vopen)
-.tran 1n {tstart+ncycles*tclk+5n} 0 10n
+.tran 1n {tstart+ncycles*tclk+5n}
 .meas tran start_v find v(vpp) at={tstart+ncycles*tclk}
 .meas tran vpp_max_v max v(vpp)
 .meas tran vopen_v avg v(vopen) from={tstart+(ncycles-nsettled)*tclk} to={tstart+ncycles*tclk}
