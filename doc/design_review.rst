@@ -98,3 +98,61 @@ These cases were found by reading the plan. Each was then run on the sequencer's
      - The divider discharges both capacitors whenever div_en is low. SETTLE keeps div_en low for its first 8 cycles with the comparator biased. The sequencer must read vpp_ok low there (this also catches a stuck-high output), and any later rising vpp_ok counts.
      - Directed cases "wake after timeout cleared" and "wake after stuck-high case" start with the rail charged and fail under the old rule (``make test``). The whole-circuit re-wake after a cancelled RAMP at fast with 100 nA is *pending* (``rewake``).
      - partly
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review reads it: its netlists, its benches and the whole-circuit waveforms of a clean-clone CI run. Further cases were run with the project's own fixture, one bench at one corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 26 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RV1
+     - The whole spec check took 2514 s on eight cores, about 335 CPU minutes, two thirds of it in the 30 hold runs with mismatch. A two-core machine would miss the CI limit.
+     - high
+     - Newton convergence stays at reltol 1e-4, and the truncation tolerance is loosened with trtol and xtrtol of 70, which cut the time points of a whole-circuit run by 1.5 times. The hold runs at 1 uA end at 30 us, since READY now comes earlier.
+     - Clean-clone ``.ci/run`` under ``taskset -c 0,1``, timed in ``doc/design_notes.rst``.
+     - yes
+   * - RV2
+     - 5 of the 30 hold runs with mismatch stopped with "timestep too small" while the comparator's DECIDE node crept through its switching point and the inverter behind it sat in its linear region.
+     - high
+     - A Schmitt trigger regenerates the comparator output, so DECIDE_B switches in 2 to 10 ns and VPP_OK in about 1 ns. With reltol 1e-3 the stops remained, at power-up too and with no ``isolbox`` at all, so the Newton tolerance stays at 1e-4.
+     - Both mismatch rows in the whole ``signoff run``.
+     - yes
+   * - RV3
+     - With PD held high from power-up at fast_hot, VPP rests at 0.77 V, shifter #2 cannot hold the divider's top switch off, and 138 nA flows from VDD, against 25.6 nA in the old bench.
+     - high
+     - A guard hv PMOS in series with the top switch, driven from div_en through an hv inverter on VDD, is off whenever VPP sits below VDD. The power-down bench judges the rest state after 600 us and the state after a wake.
+     - ``powerdown`` bench at fast_hot with its rest, settling, tap and rest-VPP rows; ``comparator`` bench prints ``idiv_rest_na``.
+     - yes
+   * - RV4
+     - After the 10 pF share at CONNECT only the 0.5 pF hold unit recharged VPP, so READY came 6.2 us after release at typical and 9.05 us at slow_cold.
+     - medium
+     - One 1 pF unit has its own drivers and sequencer output (assist), high in RAMP and in CONNECT until vpp_ok rises again. gate_en stays at CONNECT.
+     - Own rows ``ready_time`` (10 us) and ``ready_time_stretch`` (5 us) from the ``wake`` bench; directed cases of assist (``make test``).
+     - yes
+   * - RV5
+     - With VREF at VDD at fast_hot the pump runs unregulated to 3.72 V until TIMEOUT. No guard that ignores VREF fits the ranges.
+     - medium
+     - None beyond TIMEOUT. GATE stays at 0 V. The case is listed open with its figures.
+     - ``vref_high`` bench at fast_hot, binding row ``vref_high_gate`` and printed peak, time above 3.3 V and TIMEOUT.
+     - yes
+   * - RV6
+     - VPP follows VREF at about 4.09 times, so a reference under 0.56 V gives READY with VPP under 2.3 V.
+     - low
+     - A VREF range in the datasheet's operating conditions.
+     - Printed row ``detector_threshold_vref``: rising threshold at VREF 0.57 and 0.63 V from the ``comparator`` bench.
+     - yes
+   * - RV7
+     - On a fresh machine ``make test`` and ``make wake`` lacked pytest and matplotlib.
+     - low
+     - Both targets install ``requirements.txt`` first.
+     - ``make test`` in the clean-clone CI run, which no longer installs the packages itself.
+     - yes
