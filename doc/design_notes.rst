@@ -10,7 +10,7 @@ Pump
 - **isolbox breakdown term.** ngspice does not evaluate the ``.if`` of the ``isolbox`` model on subcircuit parameters and takes the branch whose breakdown voltage holds ln(xd), with xd = 0 by default. Every ``isolbox`` instance therefore sets ``xd=0.6u``.
 - **Stage input below VSS.** At the first clock edges the second-stage input dipped below VSS, and the n-isolation to substrate junction stopped the run once forward-biased past about 0.25 V. Precharge hv NMOS devices now hold the inner node and VOUT at VDD less a threshold before pumping. They are off in operation.
 - **Solver stops on the shorted p-well junction.** With the p-well and n-isolation tied together the pump bench still stopped at typical at 1.85 us. ``rshunt=1e12`` is set for every simulation in the configuration's ``spice.options``. It adds 1 pA/V on each node, which is far below every current that a row judges.
-- **Solver stops in some mismatch samples (open).** In the whole ``signoff run``, 5 of the 30 hold runs with mismatch stopped with "timestep too small" between 3.7 us and 30 us. ngspice names the ``isolbox`` of the hold unit's inner node (mid) in four of them. The same seeds stop again with ``gmin=1e-11``, with a MIM tank on mid, and with that ``isolbox`` left out (where the stop comes at a clock edge that meets a falling vpp_ok). Tying the n-isolation to VOUT stops every run at power-up. The records are in ``doc/attempts``. The 25 runs that finished keep VPP between 2.38 V and 2.55 V at mean and 3 sigma, so the two mismatch rows stay open until the cause is found.
+- **Solver stops in some mismatch samples.** In the first cut, 5 of the 30 hold runs with mismatch stopped with "timestep too small" between 3.7 us and 30 us, naming the ``isolbox`` of the hold unit's inner node (mid) in four of them. Tolerance changes, a MIM tank on mid and a moved ``isolbox`` did not help (``doc/attempts``). The comparator output that lingered in its linear region is mended (Detector), and the solver settings are described under Solver settings. The first cut's 25 finished runs kept VPP between 2.38 V and 2.55 V at mean and 3 sigma.
 - **Load from t = 0.** A 1 uA sink on VPP with VDD still at 0 V pulled VPP and the inner nodes to about -2 V. Every bench ramps the VPP sink with the supply, as a real load can't pull VPP below VSS.
 - **Sleep switch too small.** At 200 um the switched rail of the clock buffer dipped 0.35 V on the boost edges, and the phase rise time was 3.2 ns. The switch is 600 um wide, and the clock buffer's power-down current is still 11 nA at fast_hot (scratch deck with the final switch), against a 40 nA budget.
 - **Dead time costs open-circuit voltage.** While both phases are low, the cross-coupled PMOS conducts from the output back into both flying nodes. In one unit the open ratio fell from 2.894 at 0.5 ns of dead time to 2.817 at 4 ns. The dead time is about 2 ns, and the PMOS switches were narrowed from 6 to 4 um per pF. This raised open_ratio at fast_hot from 2.848 to 2.863 (*pump at fast_hot*).
@@ -231,6 +231,43 @@ The extracted core against the schematic, from the shifter bench at each corner 
 The estimated wire loads were close: the extracted delay and charge lie within 11% of them at every corner, and far inside the limits (5 ns, 0.5 pC). The extracted wiring is 37.1 fF in the shifter and 18.4 fF in the driver, and the cells take 579 um2 and 172 um2 (*signoff run signoff/core.toml*). At slow_cold with VDD 1.32 V and VPP 2.3 V the extracted delay is 2.39 ns against 3.76 ns on the schematic with estimated loads. The whole ``signoff run signoff/core.toml``, with its planted layout fault, takes about 17 CPU seconds.
 
 The whole-circuit wake with both shifter instances and the driver extracted (*wake at typical*) gives a wake time of 3.34 us, GATE at 2.499 V and READY at 6.20 us, the same as on the schematic with estimated wire loads (3.34 us, 2.498 V, 6.20 us). It took 232 CPU seconds. The other whole-circuit benches have not been run on the extracted core yet.
+
+Solver settings
+---------------
+
+We first loosened reltol to 1e-3 to cut the run time (review RV1). The whole-circuit runs then stopped with "timestep too small" in 4 of the 6 nominal hold runs (*hold* at the three corners, both loads), always naming a diode of an ``isolbox``, mostly the hold unit's stage 2. A scratch deck with the clock held off stopped at 77 ns of the supply ramp, with every node under 0.5 V, and it stopped at the same instant with every ``isolbox`` removed, so the diodes only report the failure. Shrinking the step to 1e-20 s did not help, which points to a Newton failure from the last accepted point rather than to a step too long. Any small change to the deck moved the stop, so we did not find one device behind it.
+
+Newton convergence therefore stays at reltol 1e-4, and only the truncation error is loosened, with trtol and xtrtol of 70. The local truncation tolerance then matches reltol 1e-3 with the default trtol, and the time points fall by the same factor. On the hold deck at fast_hot with 1 uA, 12 us from power-up (scratch decks of *hold at fast_hot*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Result
+     - CPU time
+     - VPP at 12 us
+   * - reltol 1e-3, trtol 7
+     - stopped at 3.13 us
+     -
+     -
+   * - reltol 1e-4, trtol 7 (first cut)
+     - ran
+     - 198 s
+     - 2.4391 V
+   * - reltol 1e-4, trtol 70
+     - ran
+     - 131 s
+     - 2.4403 V
+   * - reltol 1e-4, trtol 150
+     - ran
+     - 112 s
+     - 2.4256 V
+   * - reltol 1e-4, trtol 150, largest step 10 ns
+     - stopped at 3.0 us
+     - 
+     -
+
+READY came at the same time (4.952 us) with trtol 7 and 70. We also tried a smooth clock source without breakpoints (a sine, and a tanh of a sine, into the kit buffer), which stopped during the supply ramp, and ``abstol=1e-11``, which did not remove the stops.
 
 Run time
 --------
