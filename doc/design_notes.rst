@@ -235,39 +235,12 @@ The whole-circuit wake with both shifter instances and the driver extracted (*wa
 Solver settings
 ---------------
 
-We first loosened reltol to 1e-3 to cut the run time (review RV1). The whole-circuit runs then stopped with "timestep too small" in 4 of the 6 nominal hold runs (*hold* at the three corners, both loads), always naming a diode of an ``isolbox``, mostly the hold unit's stage 2. A scratch deck with the clock held off stopped at 77 ns of the supply ramp, with every node under 0.5 V, and it stopped at the same instant with every ``isolbox`` removed, so the diodes only report the failure. Shrinking the step to 1e-20 s did not help, which points to a Newton failure from the last accepted point rather than to a step too long. Any small change to the deck moved the stop, so we did not find one device behind it.
+The whole-circuit decks run with reltol 1e-4 and xtrtol 7, as in the first cut. Two looser settings were tried to cut the run time (review RV1), and both made the solver stops of RV2 more frequent, so neither is kept.
 
-Newton convergence therefore stays at reltol 1e-4, and only the truncation error is loosened, with trtol and xtrtol of 70. The local truncation tolerance then matches reltol 1e-3 with the default trtol, and the time points fall by the same factor. On the hold deck at fast_hot with 1 uA, 12 us from power-up (scratch decks of *hold at fast_hot*):
+- **reltol 1e-3.** 4 of the 6 nominal hold runs stopped with "timestep too small" (*hold* at the three corners, both loads), each naming a diode of the hold unit's stage-2 ``isolbox``. A scratch deck with the clock held off stopped at 77 ns of the supply ramp, with every node under 0.5 V, and it stopped at the same instant with every ``isolbox`` removed, so the diodes only report the failure. Shrinking the step to 1e-20 s did not help, which points to a Newton failure from the last accepted point rather than to a step too long. Any small change to the deck moved the stop, so we did not find one device behind it. ``abstol=1e-11`` and a 10 ns largest step did not remove the stops.
+- **reltol 1e-4 with trtol and xtrtol of 70.** Newton convergence stays tight and only the truncation error is loosened. A 12 us scratch run of the hold at fast_hot with 1 uA ran in 131 s against 198 s, with VPP within 1.2 mV and READY at the same time. In the whole ``signoff run``, however, 11 of the first 23 hold runs stopped (``doc/attempts``).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Options
-     - Result
-     - CPU time
-     - VPP at 12 us
-   * - reltol 1e-3, trtol 7
-     - stopped at 3.13 us
-     -
-     -
-   * - reltol 1e-4, trtol 7 (first cut)
-     - ran
-     - 198 s
-     - 2.4391 V
-   * - reltol 1e-4, trtol 70
-     - ran
-     - 131 s
-     - 2.4403 V
-   * - reltol 1e-4, trtol 150
-     - ran
-     - 112 s
-     - 2.4256 V
-   * - reltol 1e-4, trtol 150, largest step 10 ns
-     - stopped at 3.0 us
-     - 
-     -
-
-READY came at the same time (4.952 us) with trtol 7 and 70. We also tried a smooth clock source without breakpoints (a sine, and a tanh of a sine, into the kit buffer), which stopped during the supply ramp, and ``abstol=1e-11``, which did not remove the stops.
+We also tried a smooth clock source without breakpoints (a sine, and a tanh of a sine, into the kit buffer), which stopped during the supply ramp. The run time of the first cut therefore stands, and the two-core CI time stays open.
 
 Run time
 --------
