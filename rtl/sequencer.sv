@@ -10,7 +10,7 @@ module sequencer (
     output logic div_en,
     output logic pump_en,
     output logic boost,
-    output logic assist,       // one boost unit, RAMP and CONNECT until the rail recovers
+    output logic assist,       // one boost unit, RAMP and CONNECT
     output logic gate_en,
     output logic ready,
     output logic timeout
@@ -39,7 +39,6 @@ module sequencer (
   logic [1:0] pd_sync, ok_sync;
   logic ok_last;
   logic low_seen, rise_seen;
-  logic recovered, recovered_next;   // rising vpp_ok seen in CONNECT
   logic timeout_next;
   logic pd_s, ok_s;
   logic clock_enable, gclk;
@@ -81,14 +80,6 @@ module sequencer (
       if (!ok_s) high_count <= '0;
       else if (high_count != 4'hf) high_count <= high_count + 4'd1;
     end
-  end
-
-  // RECOVERY AFTER THE CHARGE SHARE
-  assign recovered_next = state != OFF && (recovered || (state == CONNECT && ok_s && !ok_last));
-
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) recovered <= 1'b0;
-    else recovered <= recovered_next;
   end
 
   // NEXT STATE
@@ -183,7 +174,7 @@ module sequencer (
       div_en  <= state_next != OFF && !(state_next == SETTLE && count_next < DischargeCycles);
       pump_en <= state_next != OFF && state_next != SETTLE;
       boost   <= state_next == RAMP;
-      assist  <= state_next == RAMP || (state_next == CONNECT && !recovered_next);
+      assist  <= state_next == RAMP || state_next == CONNECT;
       gate_en <= state_next == CONNECT || state_next == ON;
       ready   <= state_next == ON;
     end

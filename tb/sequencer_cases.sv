@@ -155,7 +155,7 @@ module sequencer_cases;
     wait_cycles(2);
     check(seen && assist, "assist held until the rising vpp_ok is synchronised");
     wait_cycles(2);
-    check(!assist && gate_en && !ready, "assist low in CONNECT after the rising vpp_ok");
+    check(assist && gate_en && !ready, "assist held in CONNECT after the rising vpp_ok");
     wait_ready(100, seen);
     check(seen && !assist, "assist low in ON");
     pd = 1;

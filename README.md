@@ -4,10 +4,11 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ```
  CLK --> clkbuf ==PH1H/PH2H==> doubler, hold unit (0.5 pF) ---+
-          ^  ^   ==PH1B/PH2B==> doubler x3, boost (1 pF) ------+--> VPP -- vppcap 60 pF
-          |  +-- pump_en, boost (sequencer)                    |     |
-          +----- vpp_ok <-- comparator <-- tap <-- divider <---------+  (top switch from shifter #2)
- VREF, IBIAS ----------------------+                                 |
+          ^  ^   ==PH1B/PH2B==> doubler x2, boost (1 pF) ------+--> VPP -- vppcap 60 pF
+          |  |   ==PH1A/PH2A==> doubler, assist (1 pF) --------+     |
+          |  +-- pump_en, boost, assist (sequencer)                  |
+          +----- vpp_ok <-- comparator <-- tap <-- divider <---------+  (top switch from shifter #2,
+ VREF, IBIAS ----------------------+                                 |   guard switch from div_en)
  PD, RST_N --> sequencer --gate_en--> shifter #1 --> driver ---------+--> GATE (10 pF)
                   +-- div_en  --> shifter #2 --> divider switch
                   +-- bias_en --> comparator;  READY, TIMEOUT out
@@ -52,13 +53,17 @@ The tests:
 
     make test
 
-CI (`.ci/run`) installs what it uses, builds everything, runs `make test`, then `signoff run signoff/huarail.toml` on the whole configuration, and prints `signoff/pending`.
+CI (`.ci/run`) installs what it uses, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/` (`huarail.toml` for the macro, `core.toml` for the drawn core), and prints `signoff/pending`.
+
+The layout of the core and its picture `doc/shifter_layout.png`:
+
+    make layout layout-png
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification from the project's benches. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-It also needs xschem, ngspice with its XSPICE code models and the Icarus plug-in (d_cosim), Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 PDK under `PDK_ROOT`.
+It also needs xschem, ngspice with its XSPICE code models and the Icarus plug-in (d_cosim), Icarus Verilog, Magic and KLayout, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 PDK under `PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -67,6 +72,7 @@ It also needs xschem, ngspice with its XSPICE code models and the Icarus plug-in
 | xschem/ | one schematic and symbol for each leaf cell, and the project's xschemrc |
 | spice/ | the hand-written top level `huarail` |
 | bench/ | ngspice decks, the whole-circuit fixture, and the measurement and plot scripts |
+| layout/ | the Magic Tcl script of the drawn core (level shifter and driver) and its picture script |
 | rtl/ | the sequencer and its clock gate |
 | tb/ | directed Icarus cases of the sequencer |
 | signoff/ | the configuration, the locked limits and the open items |
