@@ -10,7 +10,7 @@ module sequencer (
     output logic div_en,
     output logic pump_en,
     output logic boost,
-    output logic assist,       // one more pump unit, RAMP only
+    output logic assist,       // one boost unit, RAMP and CONNECT
     output logic gate_en,
     output logic ready,
     output logic timeout
@@ -174,7 +174,7 @@ module sequencer (
       div_en  <= state_next != OFF && !(state_next == SETTLE && count_next < DischargeCycles);
       pump_en <= state_next != OFF && state_next != SETTLE;
       boost   <= state_next == RAMP;
-      assist  <= state_next == RAMP;
+      assist  <= state_next == RAMP || state_next == CONNECT;
       gate_en <= state_next == CONNECT || state_next == ON;
       ready   <= state_next == ON;
     end

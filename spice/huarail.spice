@@ -27,8 +27,8 @@ xbuf_ready READY ready_a VDDSEQ VSS sg13g2_buf_2
 xbuf_timeout TIMEOUT timeout_a VDDSEQ VSS sg13g2_buf_2
 
 * PUMP
-* The assist unit runs with the boost pair in RAMP only. Kept on through CONNECT, it let
-* READY rise while the gate still drew charge, and VPP fell below 2.3 V after it stopped.
+* The assist unit runs with the boost pair in RAMP and alone in CONNECT until vpp_ok
+* rises again, so VPP recovers from the gate's charge share at twice the hold unit's rate.
 xclkbuf CLK pump_en vpp_ok boost assist ph1h ph2h ph1b ph2b ph1a ph2a VDD VSS clkbuf
 xhold ph1h ph2h VPP VDD VSS doubler cfly=0.5p
 xboost1 ph1b ph2b VPP VDD VSS doubler cfly=1p
