@@ -27,7 +27,7 @@ module sequencer (
 
   localparam int SettleCycles  = 16;
   localparam int DischargeCycles = 8;  // first part of SETTLE, divider held discharged
-  localparam int ConnectCycles = 16;
+  localparam int ConnectCycles = 32;  // outlasts the comparator's fall after the charge share
   localparam int HighCycles    = 8;
   localparam int DrainCycles   = 8;
   localparam int WakeCycles    = 256;

@@ -18,9 +18,12 @@ module sequencer_cases;
   // vpp_ok reads it with hysteresis, and reads 0 while the divider is open.
   int level = 0;
   bit stuck_low = 0, stuck_high = 0;
+  int fall_lag = 0;                 // cycles the comparator output stays high after the share
+  int share_age = 0;
   logic gate_last = 0;
   always @(posedge clk) begin
     gate_last <= gate_en;
+    share_age <= gate_en && !gate_last ? 0 : share_age + 1;
     if (gate_en && !gate_last) level <= level * 6 / 7;
     else if (pump_en && !vpp_ok) level <= level + 2 + (boost ? 4 : 0) + (assist ? 2 : 0);
     else if (level > 0) level <= level - 1;
@@ -30,7 +33,7 @@ module sequencer_cases;
     else if (stuck_high) vpp_ok <= bias_en;
     else if (!bias_en || !div_en) vpp_ok <= 0;
     else if (level >= 200) vpp_ok <= 1;
-    else if (level <= 180) vpp_ok <= 0;
+    else if (level <= 180 && !(gate_en && share_age < fall_lag)) vpp_ok <= 0;
   end
 
   task automatic check(input bit condition, input string what);
@@ -191,6 +194,16 @@ module sequencer_cases;
     wait_cycles(170);
     check(timeout && !assist, "assist low after timeout with vpp_ok stuck high");
     stuck_high = 0;
+
+    // COMPARATOR SLOW TO FALL AFTER THE SHARE
+    pd = 1;
+    wait_cycles(20);
+    fall_lag = 20;
+    @(negedge clk) level = 0;
+    pd = 0;
+    wait_ready(400, seen);
+    check(seen && level >= 180, "READY only after the rail recovers from a late comparator fall");
+    fall_lag = 0;
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;

@@ -12,4 +12,4 @@ def test_directed_sequencer_cases(tmp_path):
     output = subprocess.run(["vvp", "-n", image], check=True, capture_output=True, text=True).stdout
     summary = re.search(r"(?m)^(\d+) passed, (\d+) failed$", output)
     assert summary, output
-    assert int(summary[1]) == 28 and int(summary[2]) == 0, output
+    assert int(summary[1]) == 29 and int(summary[2]) == 0, output
