@@ -19,10 +19,12 @@ class LoopParameters:
     load: float = 1e-6                  # sink on VPP
 
     # PUMP
-    # A unit of flying capacitance cfly delivers (open_ratio * vdd - vpp) * factor * clock_hz * cfly.
+    # A unit of flying capacitance cfly delivers (open_ratio * vdd - vpp) * factor * clock_hz * cfly,
+    # but never more than limit_factor * clock_hz * cfly * vdd, which it reaches with VPP far below VPP open.
     open_ratio: float = 2.885
     hold_factor: float = 0.85
     boost_factor: float = 0.85
+    limit_factor: float = 0.95
     hold_cfly: float = 0.5e-12
     boost_cfly: float = 1e-12           # boost1, boost2 and assist each
     v_precharge: float = 0.5            # VPP held by the precharge devices with the pump stopped
@@ -53,6 +55,17 @@ class LoopParameters:
     def boost_conductance(self):
         return self.boost_factor * self.clock_hz * self.boost_cfly
 
+    def pump(self, boost, assist):
+        """Conductance and current limit of the running units."""
+        boosted = 2 * boost + assist
+        conductance = self.hold_conductance() + boosted * self.boost_conductance()
+        cfly = self.hold_cfly + boosted * self.boost_cfly
+        return conductance, self.limit_factor * self.clock_hz * cfly * self.vdd
+
+    def pump_current(self, vpp, boost=False, assist=False):
+        conductance, limit = self.pump(boost, assist)
+        return min(conductance * (self.voc - vpp), limit)
+
     def loop_delay(self, slope, rising=True):
         """Threshold crossing to vpp_ok flip for a ramp of slope V/s."""
         delay, area = (self.rise_delay, self.rise_area) if rising else (self.fall_delay, self.fall_area)
@@ -74,6 +87,7 @@ DESIGN = LoopParameters()
 RANGES = {
     "hold_factor": (0.5, 1.0),
     "boost_factor": (0.5, 1.0),
+    "limit_factor": (0.6, 1.1),
     "vth_high": (2.465, 2.505),
     "vth_low": (2.405, 2.445),
     "rise_delay": (0.0, 300e-9),
@@ -138,7 +152,9 @@ class Loop:
 
     # RAIL AND GATE
     def _advance(self, h, div_en, boost, assist, gate_en):
-        key = (round(h * 1e15), self.pumping, boost, assist, gate_en, div_en)
+        conductance, limit = self.parameters.pump(boost, assist)
+        limited = conductance * (self.parameters.voc - self.vpp) > limit
+        key = (round(h * 1e15), self.pumping, limited, boost, assist, gate_en, div_en)
         transition = _transition(self.parameters, *key)
         state = transition @ np.array([self.vpp, self.gate, 1.0])
         self.vpp = max(state[0], self.parameters.v_precharge)
@@ -174,15 +190,17 @@ class Loop:
 
 
 @lru_cache(maxsize=4096)
-def _transition(p, h_fs, pumping, boost, assist, gate_en, div_en):
+def _transition(p, h_fs, pumping, limited, boost, assist, gate_en, div_en):
     """Exact step of the linear rail and gate network, acting on [vpp, gate, 1].
 
-    c_reservoir dvpp/dt = g_pump (voc - vpp) - load - vpp / r_divider - g_driver (vpp - gate)
+    c_reservoir dvpp/dt = i_pump - load - vpp / r_divider - g_driver (vpp - gate)
     c_gate dgate/dt = g_driver (vpp - gate) with gate_en, else -g_driver gate
+    i_pump = g_pump (voc - vpp), or its limit while limited
     """
-    g_pump = 0.0
-    if pumping:
-        g_pump = p.hold_conductance() + p.boost_conductance() * (2 * boost + assist)
+    g_pump, i_limit = p.pump(boost, assist) if pumping else (0.0, 0.0)
+    i_pump = i_limit if limited else g_pump * p.voc
+    if limited:
+        g_pump = 0.0
     g_divider = 1 / p.r_divider if div_en else 0.0
     g_driver = 1 / p.r_driver
 
@@ -190,7 +208,7 @@ def _transition(p, h_fs, pumping, boost, assist, gate_en, div_en):
         [g_pump + g_divider + (g_driver if gate_en else 0.0), -g_driver if gate_en else 0.0],
         [-g_driver if gate_en else 0.0, g_driver],
     ])
-    source = np.array([g_pump * p.voc - p.load, 0.0])
+    source = np.array([i_pump - p.load, 0.0])
     capacitance = np.array([p.c_reservoir, p.c_gate])
 
     rate = np.zeros((3, 3))
