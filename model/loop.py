@@ -1,6 +1,5 @@
 import dataclasses
 import math
-from functools import lru_cache
 
 import numpy as np
 from scipy.linalg import expm
@@ -19,15 +18,19 @@ class LoopParameters:
     load: float = 1e-6                  # sink on VPP
 
     # PUMP
-    # A unit of flying capacitance cfly delivers (open_ratio * vdd - vpp) * factor * clock_hz * cfly,
-    # but never more than limit_factor * clock_hz * cfly * vdd, which it reaches with VPP far below VPP open.
-    open_ratio: float = 2.885
-    hold_factor: float = 0.85
-    boost_factor: float = 0.85
-    limit_factor: float = 0.95
+    # A unit of flying capacitance cfly has the conductance factor * clock_hz * cfly below its open-circuit
+    # voltage, in series with a current limit of limit_factor * clock_hz * cfly * vdd, which it nears with
+    # VPP far below the open-circuit voltage. The hold unit and the 1 pF units have phase drivers of
+    # their own, so each kind has its own factors and open-circuit ratio.
+    hold_open_ratio: float = 2.88
+    hold_factor: float = 1.8
+    hold_limit_factor: float = 1.7
+    open_ratio: float = 2.85            # 1 pF units
+    boost_factor: float = 2.0
+    boost_limit_factor: float = 1.5
     hold_cfly: float = 0.5e-12
     boost_cfly: float = 1e-12           # boost1, boost2 and assist each
-    v_precharge: float = 0.5            # VPP held by the precharge devices with the pump stopped
+    v_precharge: float = 0.45           # VPP held by the precharge devices with the pump stopped
 
     # RAIL AND GATE
     c_reservoir: float = 60.2e-12
@@ -45,26 +48,36 @@ class LoopParameters:
     fall_delay: float = 50e-9
     fall_area: float = 4e-9             # V s
 
-    @property
-    def voc(self):
-        return self.open_ratio * self.vdd
-
-    def hold_conductance(self):
-        return self.hold_factor * self.clock_hz * self.hold_cfly
-
-    def boost_conductance(self):
-        return self.boost_factor * self.clock_hz * self.boost_cfly
-
-    def pump(self, boost, assist):
-        """Conductance and current limit of the running units."""
-        boosted = 2 * boost + assist
-        conductance = self.hold_conductance() + boosted * self.boost_conductance()
-        cfly = self.hold_cfly + boosted * self.boost_cfly
-        return conductance, self.limit_factor * self.clock_hz * cfly * self.vdd
+    def running_units(self, boost, assist):
+        """(flying capacitance, factor, limit factor, open-circuit voltage) of each kind of unit running."""
+        boosted = 2 * bool(boost) + bool(assist)
+        return (
+            (self.hold_cfly, self.hold_factor, self.hold_limit_factor, self.hold_open_ratio * self.vdd),
+            (boosted * self.boost_cfly, self.boost_factor, self.boost_limit_factor, self.open_ratio * self.vdd),
+        )
 
     def pump_current(self, vpp, boost=False, assist=False):
-        conductance, limit = self.pump(boost, assist)
-        return min(conductance * (self.voc - vpp), limit)
+        """Current of the running units into VPP.
+
+        Each unit gives g x / (1 + |g x| / limit) with x = voc - vpp, so a unit is the slow-switching
+        conductance g in series with its current limit.
+        """
+        total = 0.0
+        for cfly, factor, limit_factor, voc in self.running_units(boost, assist):
+            if cfly:
+                drive = factor * self.clock_hz * cfly * (voc - vpp)
+                total += drive / (1 + abs(drive) / (limit_factor * self.clock_hz * cfly * self.vdd))
+        return total
+
+    def pump_conductance(self, vpp, boost=False, assist=False):
+        """-d pump_current / d vpp."""
+        total = 0.0
+        for cfly, factor, limit_factor, voc in self.running_units(boost, assist):
+            if cfly:
+                conductance = factor * self.clock_hz * cfly
+                limit = limit_factor * self.clock_hz * cfly * self.vdd
+                total += conductance / (1 + conductance * abs(voc - vpp) / limit) ** 2
+        return total
 
     def loop_delay(self, slope, rising=True):
         """Threshold crossing to vpp_ok flip for a ramp of slope V/s."""
@@ -85,9 +98,10 @@ DESIGN = LoopParameters()
 # Ranges the sequencer must cope with: pump strength from slow to fast corners, thresholds
 # with the corner and random offset budget, and loop delays from none to twice the design target.
 RANGES = {
-    "hold_factor": (0.5, 1.0),
-    "boost_factor": (0.5, 1.0),
-    "limit_factor": (0.6, 1.1),
+    "hold_factor": (1.0, 2.6),
+    "hold_limit_factor": (1.0, 2.4),
+    "boost_factor": (1.0, 2.6),
+    "boost_limit_factor": (1.0, 2.4),
     "vth_high": (2.465, 2.505),
     "vth_low": (2.405, 2.445),
     "rise_delay": (0.0, 300e-9),
@@ -152,12 +166,15 @@ class Loop:
 
     # RAIL AND GATE
     def _advance(self, h, div_en, boost, assist, gate_en):
-        conductance, limit = self.parameters.pump(boost, assist)
-        limited = conductance * (self.parameters.voc - self.vpp) > limit
-        key = (round(h * 1e15), self.pumping, limited, boost, assist, gate_en, div_en)
-        transition = _transition(self.parameters, *key)
+        """Exact step of the rail and gate network with the pump linearised at the present VPP."""
+        p = self.parameters
+        g_pump = i_pump = 0.0
+        if self.pumping:
+            g_pump = p.pump_conductance(self.vpp, boost, assist)
+            i_pump = p.pump_current(self.vpp, boost, assist) + g_pump * self.vpp
+        transition = _transition(p, round(h * 1e15), g_pump, i_pump, gate_en, div_en)
         state = transition @ np.array([self.vpp, self.gate, 1.0])
-        self.vpp = max(state[0], self.parameters.v_precharge)
+        self.vpp = max(state[0], p.v_precharge)
         self.gate = state[1]
 
     # DETECTOR
@@ -189,18 +206,12 @@ class Loop:
             self._flip_at = None
 
 
-@lru_cache(maxsize=4096)
-def _transition(p, h_fs, pumping, limited, boost, assist, gate_en, div_en):
-    """Exact step of the linear rail and gate network, acting on [vpp, gate, 1].
+def _transition(p, h_fs, g_pump, i_pump, gate_en, div_en):
+    """Step matrix of the linear rail and gate network, acting on [vpp, gate, 1].
 
-    c_reservoir dvpp/dt = i_pump - load - vpp / r_divider - g_driver (vpp - gate)
+    c_reservoir dvpp/dt = i_pump - g_pump vpp - load - vpp / r_divider - g_driver (vpp - gate)
     c_gate dgate/dt = g_driver (vpp - gate) with gate_en, else -g_driver gate
-    i_pump = g_pump (voc - vpp), or its limit while limited
     """
-    g_pump, i_limit = p.pump(boost, assist) if pumping else (0.0, 0.0)
-    i_pump = i_limit if limited else g_pump * p.voc
-    if limited:
-        g_pump = 0.0
     g_divider = 1 / p.r_divider if div_en else 0.0
     g_driver = 1 / p.r_driver
 

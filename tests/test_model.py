@@ -1,0 +1,356 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+import model_run  # noqa: E402
+from model import detector, fit, pump  # noqa: E402
+from model.loop import DESIGN, RANGES, Loop, LoopParameters  # noqa: E402
+from model.sequencer import CONNECT, ON, RAMP, SETTLE, Sequencer  # noqa: E402
+from model.wake import simulate_wake, wake_time  # noqa: E402
+
+PERIOD = 50e-9
+
+
+def quiet(**changes):
+    """Parameters with no load, no divider current and no precharge clamp, for known answers."""
+    return DESIGN.replace(**{"load": 0.0, "r_divider": 1e30, "v_precharge": -10.0, **changes})
+
+
+# TRIPLER
+
+def test_ideal_tripler_open_circuit():
+    assert pump.open_circuit_voltage(1.2) == pytest.approx(3.6)
+    assert pump.open_circuit_voltage(1.2, cfly=1.0, cparasitic=1.0) == pytest.approx(2.4)
+
+
+def test_output_resistance_of_two_stages():
+    assert pump.output_resistance(20e6, 1e-12) == pytest.approx(50e3)
+    assert pump.output_resistance(40e6, 1e-12) == pytest.approx(25e3)
+    assert pump.output_resistance(20e6, 0.5e-12, factor=0.5) == pytest.approx(200e3)
+
+
+def test_input_current_of_a_tripler():
+    assert pump.input_current(1e-6) == pytest.approx(3e-6)
+    assert pump.input_current(1e-6, switching=0.5e-6) == pytest.approx(3.5e-6)
+    assert pump.output_current(2.5, 3.5, 100e3) == pytest.approx(10e-6)
+    assert pump.output_current(3.5, 2.5, 100e3) == pytest.approx(-10e-6)
+
+
+def test_unit_current_is_conductance_in_series_with_limit():
+    parameters = DESIGN.replace(vdd=1.0, hold_open_ratio=3.0, hold_factor=1.0, hold_limit_factor=1.0)
+    conductance = 20e6 * 0.5e-12                 # 10 uS
+    limit = 20e6 * 0.5e-12 * 1.0                 # 10 uA
+    drive = conductance * (3.0 - 2.0)            # 10 uA before the limit
+    assert parameters.pump_current(2.0) == pytest.approx(drive / (1 + drive / limit))
+    assert parameters.pump_current(3.0) == pytest.approx(0.0)
+    assert parameters.pump_current(3.5) < 0
+    assert parameters.pump_current(2.0, boost=True) > 3 * parameters.pump_current(2.0)
+
+
+def test_pump_conductance_is_the_slope():
+    for vpp in (1.0, 2.45, 2.9):
+        step = 1e-6
+        slope = (DESIGN.pump_current(vpp - step, True, True) - DESIGN.pump_current(vpp + step, True, True)) / (2 * step)
+        assert DESIGN.pump_conductance(vpp, True, True) == pytest.approx(slope, rel=1e-4)
+
+
+# LOOP
+
+def run(loop, duration, step=PERIOD, **outputs):
+    levels = dict(bias_en=False, div_en=False, pump_en=False, boost=False, assist=False, gate_en=False)
+    levels.update(outputs)
+    for _ in range(int(round(duration / step))):
+        loop.step(step, **levels)
+    return loop
+
+
+def test_hold_unit_charges_rail_as_rc():
+    # A huge limit leaves the hold unit a pure conductance, so VPP is an RC charge to its open voltage.
+    parameters = quiet(hold_limit_factor=1e9)
+    conductance = parameters.hold_factor * parameters.clock_hz * parameters.hold_cfly
+    tau = parameters.c_reservoir / conductance
+    voc = parameters.hold_open_ratio * parameters.vdd
+    loop = run(Loop(parameters, vpp=1.0), 2e-6 + PERIOD, pump_en=True)
+    # the clock gate samples pump_en at the first edge, so pumping starts one period late
+    expected = voc - (voc - 1.0) * math.exp(-2e-6 / tau)
+    assert loop.vpp == pytest.approx(expected, abs=2e-3)
+    assert loop.pumping
+
+
+def test_gate_charge_share_with_driver_rc():
+    parameters = quiet(r_driver=1e3)
+    loop = Loop(parameters, vpp=2.5)
+    c_series = parameters.c_reservoir * parameters.c_gate / (parameters.c_reservoir + parameters.c_gate)
+    final = 2.5 * parameters.c_reservoir / (parameters.c_reservoir + parameters.c_gate)
+    tau = parameters.r_driver * c_series
+    run(loop, tau, step=tau / 20, gate_en=True)
+    assert loop.gate == pytest.approx(final * (1 - math.exp(-1)), rel=1e-3)
+    assert loop.vpp == pytest.approx(2.5 - (2.5 - final) * (1 - math.exp(-1)), rel=1e-3)
+    run(loop, 20 * tau, step=tau / 20, gate_en=False)
+    assert loop.gate == pytest.approx(0.0, abs=1e-6)
+
+
+def test_load_discharges_rail_linearly():
+    parameters = quiet(load=1e-6)
+    loop = run(Loop(parameters, vpp=2.5), 10e-6)
+    assert loop.vpp == pytest.approx(2.5 - 1e-6 * 10e-6 / parameters.c_reservoir, rel=1e-6)
+
+
+def test_rising_flip_follows_delay_and_area():
+    # A negative load is a source, so VPP ramps up at a known slope through vth_high.
+    slope = 0.2e6
+    parameters = quiet(load=-slope * DESIGN.c_reservoir, rise_delay=100e-9, rise_area=4e-9)
+    loop = Loop(parameters, vpp=2.3)
+    step = 1e-9
+    while not loop.step(step, True, True, False, False, False, False):
+        assert loop.time < 5e-6
+    crossing = (parameters.vth_high - 2.3) / slope
+    expected = crossing + parameters.loop_delay(slope, rising=True)
+    assert loop.time == pytest.approx(expected, abs=3e-9)
+    assert parameters.loop_delay(slope) == pytest.approx(100e-9 + 200e-9)
+
+
+def test_falling_flip_uses_falling_threshold():
+    slope = 0.1e6
+    parameters = quiet(load=slope * DESIGN.c_reservoir, fall_delay=300e-9, fall_area=1e-9, rise_delay=0.0, rise_area=0.0)
+    loop = Loop(parameters, vpp=2.6)
+    loop.step(1e-9, True, True, False, False, False, False)
+    assert loop.vpp_ok
+    while loop.step(1e-9, True, True, False, False, False, False):
+        assert loop.time < 5e-6
+    expected = (2.6 - parameters.vth_low) / slope + parameters.loop_delay(-slope, rising=False)
+    assert loop.time == pytest.approx(expected, abs=3e-9)
+
+
+def test_vpp_ok_low_without_bias_or_divider():
+    loop = Loop(quiet(), vpp=2.6)
+    assert loop.step(1e-6, True, True, False, False, False, False)
+    assert not loop.step(PERIOD, False, True, False, False, False, False)
+    assert not loop.step(PERIOD, True, False, False, False, False, False)
+
+
+def test_pump_stops_at_the_edge_after_vpp_ok():
+    loop = Loop(quiet(rise_delay=0.0, rise_area=0.0), vpp=2.6)
+    loop.step(PERIOD, True, True, True, False, False, False)
+    assert loop.vpp_ok and not loop.pumping
+
+
+def test_loop_rejects_bad_input():
+    with pytest.raises(ValueError):
+        Loop().step(-1e-9, True, True, True, True, True, True)
+    with pytest.raises(ValueError):
+        Loop().step(float("nan"), True, True, True, True, True, True)
+    with pytest.raises(TypeError):
+        Loop({"vth_high": 2.5})
+
+
+def test_ranges_name_parameters_and_hold_the_design():
+    for name, (low, high) in RANGES.items():
+        assert low < high
+        assert low <= getattr(DESIGN, name) <= high
+        assert getattr(DESIGN.extreme(name, "low"), name) == low
+    assert RANGES["vth_high"][0] > RANGES["vth_low"][1]
+
+
+# DETECTOR
+
+def test_flip_level_on_both_edges():
+    assert detector.flip_level(2.48, 1e6, 50e-9, 2e-9) == pytest.approx(2.48 + 0.05 + math.sqrt(4e-3))
+    assert detector.flip_level(2.42, -1e6, 50e-9, 2e-9) == pytest.approx(2.42 - 0.05 - math.sqrt(4e-3))
+
+
+def test_threshold_fit_recovers_known_comparator():
+    for sign, vth in ((1, 2.485), (-1, 2.425)):
+        slopes = sign * np.array([1e4, 1e5, 3e5, 1e6])
+        levels = [detector.flip_level(vth, slope, 80e-9, 3e-9) for slope in slopes]
+        assert detector.fit_threshold(slopes, levels) == pytest.approx((vth, 80e-9, 3e-9), rel=1e-4)
+
+
+def test_threshold_fit_rejects_bad_ramps():
+    with pytest.raises(ValueError):
+        detector.fit_threshold([1e4, 1e5], [2.48, 2.49])
+    with pytest.raises(ValueError):
+        detector.fit_threshold([1e4, -1e5, 1e6], [2.48, 2.49, 2.5])
+    with pytest.raises(ValueError):
+        detector.fit_threshold([1e4, 1e5, 1e6], [2.48, float("nan"), 2.5])
+
+
+def test_offset_and_hysteresis():
+    assert detector.hysteresis(2.485, 2.425) == pytest.approx(0.06)
+    assert detector.offset_at_tap(2.485, 2.425, 0.6) == pytest.approx(0.0, abs=1e-12)
+    assert detector.offset_at_tap(2.485 + 0.0409, 2.425 + 0.0409, 0.6) == pytest.approx(0.0409 / detector.DESIGN_RATIO)
+
+
+def test_noise_estimate_refers_latch_noise_to_vpp():
+    assert detector.noise_estimate_at_vpp(2e-3, 4.0) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        detector.noise_estimate_at_vpp(2e-3, 0.0)
+    assert detector.kt_over_c(27, 10e-12) == pytest.approx(20.35e-6, rel=1e-3)
+
+
+# FITS
+
+def test_unit_fit_recovers_conductance_and_limit():
+    parameters = DESIGN.replace(vdd=1.2, hold_open_ratio=3.0)
+    voc = 3.6
+    levels = np.array([2.3, 2.6])
+    currents = [parameters.pump_current(level) for level in levels]
+    conductance, limit = fit.fit_unit(levels, currents, voc)
+    assert conductance == pytest.approx(parameters.hold_factor * 20e6 * 0.5e-12, rel=1e-6)
+    assert limit == pytest.approx(parameters.hold_limit_factor * 20e6 * 0.5e-12 * 1.2, rel=1e-6)
+
+
+def test_unit_fit_rejects_bad_points():
+    with pytest.raises(fit.FitError):
+        fit.fit_unit([2.3, 3.7], [10e-6, 1e-6], 3.6)
+    with pytest.raises(fit.FitError):
+        fit.fit_unit([2.3, 2.6], [10e-6, float("nan")], 3.6)
+    with pytest.raises(fit.FitError):
+        fit.fit_unit([2.3, 2.6], [8e-6, 10e-6], 3.6)
+    with pytest.raises(fit.FitError):
+        fit.fit_unit([2.3], [10e-6], 3.6)
+
+
+def test_cycle_currents_of_a_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    vpp = 1.0 + 0.5e6 * time
+    levels, currents = fit.cycle_currents(time, vpp, 100e-9, 10, PERIOD, 60e-12, lambda level: 1e-6 + 0 * level)
+    assert currents == pytest.approx(60e-12 * 0.5e6 + 1e-6)
+    assert levels[0] == pytest.approx(1.0 + 0.5e6 * 125e-9)
+    with pytest.raises(fit.FitError):
+        fit.cycle_currents(time, vpp, 100e-9, 40, PERIOD, 60e-12, lambda level: 0 * level)
+
+
+def test_rail_capacitance_from_discharge():
+    time = np.linspace(0, 1e-6, 101)
+    assert fit.rail_capacitance(time, 2.5 - 0.8e6 * time, 0, 1e-6, 50e-6) == pytest.approx(62.5e-12)
+    with pytest.raises(fit.FitError):
+        fit.rail_capacitance(time, 2.0 + 0.8e6 * time, 0, 1e-6, 50e-6)
+
+
+def test_driver_resistance():
+    assert fit.driver_resistance(10e-12 * 1e3 * math.log(9), 10e-12) == pytest.approx(1e3)
+    with pytest.raises(fit.FitError):
+        fit.driver_resistance(-1e-9, 10e-12)
+
+
+def test_pwl_points_with_continuation():
+    deck = "* title\nvsource a 0 pwl(0 0 1u 2.5\n+ 2u 2.5 3.5u 1)\nrsource a b 1\n"
+    assert fit.pwl_points(deck).ravel() == pytest.approx([0, 0, 1e-6, 2.5, 2e-6, 2.5, 3.5e-6, 1.0])
+    with pytest.raises(fit.FitError):
+        fit.pwl_points("* title\nvsource a 0 pwl(0 0 1u)\n")
+    with pytest.raises(fit.FitError):
+        fit.pwl_points("* title\nvother a 0 pwl(0 0 1u 1)\n")
+    with pytest.raises(ValueError):
+        fit.pwl_points("* title\nvsource a 0 pwl(0 0 1x 1)\n")
+
+
+def test_flip_levels_on_ramps_and_late_flip():
+    points = np.array([[0, 2.3], [1e-6, 2.3], [2e-6, 2.6], [3e-6, 2.6], [4e-6, 2.3], [5e-6, 2.3]])
+    time = np.linspace(0, 5e-6, 5001)
+    vpp = np.interp(time, points[:, 0], points[:, 1])
+    vpp_ok = np.where((time > 1.7e-6) & (time < 3.6e-6), 1.2, 0.0)
+    flips = fit.flip_levels(time, vpp, vpp_ok, points, 0.6)
+    assert flips["rise"][0] == pytest.approx([0.3e6])
+    assert flips["rise"][1] == pytest.approx([2.51], abs=1e-3)
+    assert flips["fall"][0] == pytest.approx([-0.3e6])
+    assert flips["fall"][1] == pytest.approx([2.42], abs=1e-3)
+    late = np.where((time > 1.7e-6) & (time < 4.5e-6), 1.2, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.flip_levels(time, vpp, late, points, 0.6)
+
+
+# SEQUENCER AND WAKE
+
+def clock_until(sequencer, cycles, pd, vpp_ok):
+    for _ in range(cycles):
+        sequencer.clock(pd, vpp_ok)
+
+
+def test_sequencer_timing_and_timeout():
+    sequencer = Sequencer()
+    clock_until(sequencer, 3, False, False)
+    assert sequencer.state == SETTLE and sequencer.outputs.bias_en and not sequencer.outputs.div_en
+    clock_until(sequencer, 8, False, False)
+    assert sequencer.outputs.div_en and not sequencer.outputs.pump_en
+    clock_until(sequencer, 8, False, False)
+    assert sequencer.state == RAMP and sequencer.outputs.boost and sequencer.outputs.assist
+    clock_until(sequencer, 256, False, False)
+    assert sequencer.outputs.timeout and not sequencer.outputs.pump_en
+
+
+def test_sequencer_reaches_on_after_connect():
+    sequencer = Sequencer()
+    clock_until(sequencer, 19, False, False)
+    clock_until(sequencer, 3, False, True)
+    assert sequencer.state == CONNECT and sequencer.outputs.gate_en and sequencer.outputs.assist
+    clock_until(sequencer, 15, False, True)
+    assert sequencer.state == CONNECT
+    clock_until(sequencer, 1, False, True)
+    assert sequencer.state == ON and sequencer.outputs.ready and not sequencer.outputs.assist
+
+
+def test_model_wake_follows_the_sequencer():
+    time, waves = simulate_wake(DESIGN)
+    took = wake_time(time, waves)
+    assert 1.5e-6 < took < 6e-6
+    connect = time[np.flatnonzero(np.diff(waves["gate_en"]) > 0)[0] + 1]
+    assert connect - 1.001e-6 < took < connect - 1.001e-6 + 0.5e-6
+    assert 2.4 < waves["gate"][-1] < 2.6
+
+
+def test_slower_pump_wakes_later():
+    fast = wake_time(*simulate_wake(DESIGN.extreme("boost_factor", "high")))
+    slow = wake_time(*simulate_wake(DESIGN.extreme("boost_factor", "low")))
+    assert slow > fast
+
+
+def test_wake_time_needs_a_gate_edge():
+    time = np.linspace(0, 14e-6, 100)
+    with pytest.raises(ValueError):
+        wake_time(time, {"gate": np.zeros_like(time)})
+
+
+# RUNNER
+
+def test_wake_error_in_both_orders():
+    assert model_run.wake_error_pct(3.3, 3.0) == pytest.approx(10.0)
+    assert model_run.wake_error_pct(2.7, 3.0) == pytest.approx(10.0)
+    assert model_run.wake_error_pct(3.0, 2.7) == pytest.approx(100 * 0.3 / 2.7)
+    with pytest.raises(model_run.RunError):
+        model_run.wake_error_pct(3.0, 0.0)
+
+
+def test_logged_value_must_be_there_and_a_number():
+    text = "latch_noise_v = 0.00208884\ngain = nan?\n"
+    assert model_run.logged(text, "latch_noise_v") == pytest.approx(0.00208884)
+    with pytest.raises(model_run.RunError):
+        model_run.logged(text, "tap_noise_v")
+    with pytest.raises(model_run.RunError):
+        model_run.logged(text, "gain")
+
+
+def test_compose_puts_corner_supply_last():
+    deck = model_run.compose("bench/model_gate.sp", "/h.spice", "/n.spice", 1.08, {"tedge": "1u"})
+    lines = deck.splitlines()
+    assert lines[0].startswith("* Huarail gate path")
+    assert lines[1] == ".include /h.spice" and lines[2] == ".include /n.spice"
+    assert lines[-2] == ".param vdd=1.08 tedge=1u" and lines[-1] == ".end"
+    assert deck.count("\n.end") == 1
+
+
+def test_compose_inlines_root_includes():
+    deck = model_run.compose("bench/wake.sp", "/h.spice", "/n.spice", 1.2, {})
+    assert "$ROOT" not in deck
+    assert ".subckt huarail" in deck and str(ROOT / "build/rtl/sequencer.vvp") in deck
+
+
+def test_missing_deck_fails():
+    with pytest.raises(FileNotFoundError):
+        model_run.compose("bench/no_such_deck.sp", "/h.spice", "/n.spice", 1.2, {})
