@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import model_run  # noqa: E402
 from model import detector, fit, pump  # noqa: E402
 from model.loop import DESIGN, RANGES, Loop, LoopParameters  # noqa: E402
-from model.sequencer import CONNECT, ON, RAMP, SETTLE, Sequencer  # noqa: E402
+from model.sequencer import CONNECT, CONNECT_CYCLES, DRAIN, ON, RAMP, SETTLE, Sequencer  # noqa: E402
 from model.wake import simulate_wake, wake_time  # noqa: E402
 
 PERIOD = 50e-9
@@ -290,10 +291,57 @@ def test_sequencer_reaches_on_after_connect():
     clock_until(sequencer, 19, False, False)
     clock_until(sequencer, 3, False, True)
     assert sequencer.state == CONNECT and sequencer.outputs.gate_en and sequencer.outputs.assist
-    clock_until(sequencer, 15, False, True)
+    clock_until(sequencer, CONNECT_CYCLES - 1, False, True)
     assert sequencer.state == CONNECT
     clock_until(sequencer, 1, False, True)
     assert sequencer.state == ON and sequencer.outputs.ready and not sequencer.outputs.assist
+
+
+def segments(generator, cycles, shortest, longest, high_share):
+    """Random levels held for random runs of cycles."""
+    levels = []
+    while len(levels) < cycles:
+        levels += [int(generator.random() < high_share)] * int(generator.integers(shortest, longest + 1))
+    return levels[:cycles]
+
+
+def test_sequencer_model_matches_rtl_cycle_for_cycle(tmp_path):
+    # Long PD runs let wakes reach ON, short ones hit the clock gate and the synchronisers,
+    # and vpp_ok toggles in runs of 1 to 40 cycles.
+    generator = np.random.default_rng(7)
+    cycles = 20000
+    pd = []
+    while len(pd) < cycles:
+        long = generator.random() < 0.6
+        pd += [0] * int(generator.integers(150, 700) if long else generator.integers(1, 6))
+        pd += [1] * int(generator.integers(1, 60))
+    pd = pd[:cycles]
+    vpp_ok = segments(generator, cycles, 1, 40, 0.6)
+    reset = [0, 0] + [int(generator.random() > 0.002) for _ in range(cycles - 2)]
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("".join(f"{r} {p} {o}\n" for r, p, o in zip(reset, pd, vpp_ok)))
+
+    image = tmp_path / "lockstep.vvp"
+    sources = [ROOT / "tests/cases/sequencer_lockstep.sv", ROOT / "rtl/sequencer.sv", ROOT / "rtl/clock_gate.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "sequencer_lockstep", "-o", image, *sources], check=True)
+    lines = subprocess.run(["vvp", "-n", image, f"+stimulus={stimulus}"], check=True, capture_output=True,
+                           text=True).stdout.split("\n")
+    lines = [line for line in lines if line and line[0].isdigit()]
+    assert len(lines) == cycles
+
+    sequencer = Sequencer()
+    names = ("bias_en", "div_en", "pump_en", "boost", "assist", "gate_en", "ready", "timeout")
+    visited = set()
+    for cycle, (r, p, o, line) in enumerate(zip(reset, pd, vpp_ok, lines)):
+        if r:
+            sequencer.clock(bool(p), bool(o))
+        else:
+            sequencer.reset()
+        state, flags = line.split()
+        model = "".join(str(int(getattr(sequencer.outputs, name))) for name in names)
+        assert (int(state), flags) == (sequencer.state, model), f"cycle {cycle}"
+        visited.add((sequencer.state, sequencer.outputs.timeout))
+    assert {(state, False) for state in range(6)} <= visited and (DRAIN, True) in visited
 
 
 def test_model_wake_follows_the_sequencer():
