@@ -48,12 +48,10 @@ class Sequencer:
         return self.state in (SETTLE, RAMP, CONNECT)
 
     def clock_enable(self, pd):
-        pd_s = self.pd_sync[1]
-        if self.state == OFF:
-            return not ((not pd and not pd_s) if self.outputs.timeout else (pd and pd_s))
-        if self.state == ON:
-            return not (not pd and not pd_s)
-        return True
+        if self.state not in (OFF, ON):
+            return True
+        resting = self.state == OFF and not self.outputs.timeout   # PD level at which the clock stops
+        return not (bool(pd) == resting and self.pd_sync == [resting, resting])
 
     def clock(self, pd, vpp_ok):
         if not self.clock_enable(pd):

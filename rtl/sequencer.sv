@@ -50,12 +50,13 @@ module sequencer (
   assign ok_s = ok_sync[1];
 
   // CLOCK GATE
-  // The clock stops only where the state waits on PD alone and raw and synchronised PD agree,
-  // so a PD change that is still inside the synchroniser always gets the edges it needs.
+  // The clock stops only where the state waits on PD alone and raw PD agrees with both synchroniser
+  // stages. A PD pulse of one cycle leaves its level in the first stage only, and must still get the
+  // edges that carry it through.
   always_comb begin
     case (state)
-      OFF:     clock_enable = !(timeout ? (!pd && !pd_s) : (pd && pd_s));
-      ON:      clock_enable = !(!pd && !pd_s);
+      OFF:     clock_enable = !(timeout ? (!pd && pd_sync == 2'b00) : (pd && pd_sync == 2'b11));
+      ON:      clock_enable = !(!pd && pd_sync == 2'b00);
       default: clock_enable = 1'b1;
     endcase
   end
