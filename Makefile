@@ -6,7 +6,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 PIP_STAMP := build/pip.stamp
 
-.PHONY: all netlists rtl layout layout-png test wake clean
+.PHONY: all netlists rtl layout layout-png test wake sequencer-bench clean
 
 all: netlists rtl layout
 
@@ -53,6 +53,10 @@ test: rtl $(PIP_STAMP)
 wake: all $(PIP_STAMP)
 	signoff sim signoff/huarail.toml wake --corner typical
 	python3 bench/plot_wake.py build/signoff/huarail.sim.wake/spec/wake/typical/wake.txt doc/wake_typical.png
+
+# Sequencer against the loop model in cocotb and Icarus
+sequencer-bench: rtl $(PIP_STAMP)
+	python3 tb/cocotb/run.py --build-dir build/cocotb
 
 clean:
 	rm -rf build

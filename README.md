@@ -55,6 +55,10 @@ The tests:
 
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/` (`huarail.toml` for the macro, `core.toml` for the drawn core), and prints `signoff/pending`.
 
+The sequencer's self-checking cocotb bench, with the loop model standing in for the analog blocks (about one CPU minute, prints `failures`):
+
+    make sequencer-bench
+
 The layout of the core and its picture `doc/shifter_layout.png`:
 
     make layout layout-png
@@ -74,9 +78,9 @@ It also needs xschem, ngspice with its XSPICE code models and the Icarus plug-in
 | bench/ | ngspice decks, the whole-circuit fixture, and the measurement and plot scripts |
 | layout/ | the Magic Tcl script of the drawn core (level shifter and driver) and its picture script |
 | rtl/ | the sequencer and its clock gate |
-| tb/ | directed Icarus cases of the sequencer |
+| tb/ | directed Icarus cases of the sequencer, and its cocotb bench around the loop model (tb/cocotb/) |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, design notes and plots |
-| tests/ | tests of the measurement code and the sequencer cases |
+| tests/ | tests of the measurement code, the model, the sequencer cases and the bench's rules; planted faults in tests/faults/ |
 
 Built files go under `build/`, which is never committed.
