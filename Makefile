@@ -6,7 +6,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 PIP_STAMP := build/pip.stamp
 
-.PHONY: all netlists rtl layout layout-png test wake sequencer-bench clean
+.PHONY: all netlists rtl layout layout-png test wake hold-plot shifter-plot sequencer-bench clean
 
 all: netlists rtl layout
 
@@ -53,6 +53,16 @@ test: rtl $(PIP_STAMP)
 wake: all $(PIP_STAMP)
 	signoff sim signoff/huarail.toml wake --corner typical
 	python3 bench/plot_wake.py build/signoff/huarail.sim.wake/spec/wake/typical/wake.txt doc/wake_typical.png
+
+# Hold at typical with 100 nA and its picture (doc/hold_typical.png is made here)
+hold-plot: all $(PIP_STAMP)
+	signoff sim signoff/huarail.toml hold --corner typical --at iload=100n --samples 0
+	python3 bench/plot_hold.py build/signoff/huarail.sim.hold/spec/hold/typical_iload_100n/hold.txt doc/hold_typical.png
+
+# Shifter and driver edges at slow_cold (doc/shifter_edges.png is made here)
+shifter-plot: all $(PIP_STAMP)
+	signoff sim signoff/huarail.toml shifter --corner slow_cold
+	python3 bench/plot_shifter.py build/signoff/huarail.sim.shifter/spec/shifter/slow_cold/shifter.txt doc/shifter_edges.png
 
 # Sequencer against the loop model in cocotb and Icarus
 sequencer-bench: rtl $(PIP_STAMP)
