@@ -242,6 +242,34 @@ The whole-circuit decks run with reltol 1e-4 and xtrtol 7, as in the first cut. 
 - **reltol 1e-3.** 4 of the 6 nominal hold runs stopped with "timestep too small" (*hold* at the three corners, both loads), each naming a diode of the hold unit's stage-2 ``isolbox``. A scratch deck with the clock held off stopped at 77 ns of the supply ramp, with every node under 0.5 V, and it stopped at the same instant with every ``isolbox`` removed, so the diodes only report the failure. Shrinking the step to 1e-20 s did not help, which points to a Newton failure from the last accepted point rather than to a step too long. Any small change to the deck moved the stop, so we did not find one device behind it. ``abstol=1e-11`` and a 10 ns largest step did not remove the stops.
 - **reltol 1e-4 with trtol and xtrtol of 70.** Newton convergence stays tight and only the truncation error is loosened. A 12 us scratch run of the hold at fast_hot with 1 uA ran in 131 s against 198 s, with VPP within 1.2 mV and READY at the same time. In the whole ``signoff run``, however, 11 of the first 23 hold runs stopped (``doc/attempts``).
 
+Further trials, each a 12 us scratch run of the hold at typical with 1 uA (wake and the start of hold) against 268 s of CPU and 41,894 time points with the configured settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU time
+     - Outcome
+   * - ``chgtol=1e-13``
+     - 51 s
+     - stopped at 3.00 us on the hold unit's ``isolbox``
+   * - 5 ns largest step
+     - 230 s
+     - ran through, VPP 6 mV apart at 12 us (another phase of the hold cycle)
+   * - 5 ns largest step, 100 ps clock edges at the source
+     - 225 s
+     - ran through
+   * - as above, xtrtol 20
+     - 174 s
+     - ran through
+   * - as above, xtrtol 40
+     - 100 s
+     - stopped at 5.31 us on the same ``isolbox``
+
+A 20 ns largest step in the hold and wake decks then ran the nominal hold runs through, but in a whole CI run 3 of the first 4 typical samples with mismatch stopped at 3.78 us, at the first rising vpp_ok. ngspice scales its smallest step with the largest one, so the longer step gives up sooner. The same deck of the first sample ran through when rerun alone with one thread, so a stop also depends on the order in which the device models are evaluated. A hold deck that starts with VPP charged to 2.45 V, which skips most of RAMP, stopped at 27.7 us of the typical run with 1 uA. None of these is kept.
+
+In quiet hold with the pump gated, each clock cycle takes about 130 time points: about 40 from the 1 ns largest step, and about 45 at each clock edge, where the kit buffer and the clock buffer's input switch in tens of picoseconds. Each point costs about 4.2 Newton iterations, almost all of it in evaluating the PSP models, and replacing the sequencer's co-simulation by fixed levels changed nothing.
+
 We also tried a smooth clock source without breakpoints (a sine, and a tanh of a sine, into the kit buffer), which stopped during the supply ramp. The run time of the first cut therefore stands, and the two-core CI time stays open.
 
 Run time

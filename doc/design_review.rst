@@ -44,8 +44,8 @@ First review
      - TIMEOUT changed nothing else. A stuck-low vpp_ok pumps past 3.3 V, and a stuck-high one sets READY with GATE at 0 V.
      - medium
      - TIMEOUT sends the sequencer through DRAIN to OFF and holds until PD rises. READY needs a proven rising vpp_ok.
-     - Directed cases with vpp_ok stuck low and stuck high (``make test``). The whole-circuit run with VREF held high is *pending*.
-     - partly
+     - Directed cases with vpp_ok stuck low and stuck high (``make test``), the same cases in the cocotb bench around the model (``sequencer`` bench), and the whole-circuit ``vref_high`` bench at fast_hot.
+     - yes
    * - DR6
      - The bootstrap restore pair is not primed on the first flip after power-up, and at fast, hot, 1.08 V the kick leaves the blocking PMOS slightly on.
      - medium
@@ -56,14 +56,14 @@ First review
      - With CLK stopped before PD, gate_en and READY stay high while VPP decays, and the comparator and clock buffer stay on.
      - medium
      - Interface rule: CLK runs until 32 cycles after PD rises, and READY falls within 4 cycles as the acknowledge.
-     - Directed case checks READY within 4 cycles. The ``powerdown`` bench stops CLK 32 cycles after PD. The stopped-clock case itself is *pending* with the sequencer bench.
-     - partly
+     - Directed case checks READY within 4 cycles. The ``powerdown`` bench stops CLK 32 cycles after PD. The cocotb bench stops CLK before PD in ON and in every state, and restarts it (``sequencer`` bench).
+     - yes
    * - DR8
      - The idle clock gate was budgeted at 2 fF switched, but the latch, its clock inverter and input toggle about 12 fF, so it costs 0.3 uA.
      - medium
      - Budget raised to 0.3 uA.
-     - Counted in ``ivdd_hold_ua`` of the ``hold`` bench. A clkbuf-only run with the enable low is *pending*.
-     - partly
+     - Counted in ``ivdd_hold_ua`` of the ``hold`` bench. The ``clkbuf`` bench prints the clock buffer's current with PUMP_EN low and with the pump gated, clock running (printed rows ``clkbuf_idle_current`` and ``clkbuf_gated_current``).
+     - yes
    * - DR9
      - Top-plate parasitics of about 5% on each flying node limit the open-circuit output to about 2.9 VDD.
      - medium
@@ -117,9 +117,9 @@ The first cut was read as a design review reads it: its netlists, its benches an
    * - RV1
      - The whole spec check took 2514 s on eight cores, about 335 CPU minutes, two thirds of it in the 30 hold runs with mismatch. A two-core machine would miss the CI limit.
      - high
-     - Newton convergence stays at reltol 1e-4, and the truncation tolerance is loosened with trtol and xtrtol of 70, which cut the time points of a whole-circuit run by 1.5 times. The hold runs at 1 uA end at 30 us, since READY now comes earlier.
-     - Clean-clone ``.ci/run`` under ``taskset -c 0,1``, timed in ``doc/design_notes.rst``.
-     - yes
+     - Not fixed. Looser truncation tolerances (trtol and xtrtol of 70, then 40), a charge tolerance of 0.1 pC, a 20 ns largest step and a hold run that starts with VPP charged each cut the time points by 15 to 40%, and each made the solver stops of RV2 more frequent (``doc/design_notes.rst``, Solver settings). The decks keep reltol 1e-4, xtrtol 7 and a 1 ns largest step.
+     - Clean-clone ``.ci/run`` under ``taskset -c 0,1``, open (``ci_two_cores`` in ``signoff/pending``).
+     - no
    * - RV2
      - 5 of the 30 hold runs with mismatch stopped with "timestep too small" while the comparator's DECIDE node crept through its switching point and the inverter behind it sat in its linear region.
      - high
