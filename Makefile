@@ -6,7 +6,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 PIP_STAMP := build/pip.stamp
 
-.PHONY: all netlists rtl layout layout-png test wake clean
+.PHONY: all netlists rtl layout layout-png test wake model-plots clean
 
 all: netlists rtl layout
 
@@ -56,3 +56,20 @@ wake: all $(PIP_STAMP)
 
 clean:
 	rm -rf build
+
+# MODEL
+# The model fitted at typical against the wake bench over load and clock, and against the hold bench.
+# doc/model_wake.png is generated here. The 10 MHz run is longer, because its READY comes later.
+# A run that misses a row of its own still serves, so make goes on and the script judges the files.
+MODEL_RUNS := build/signoff/model_plots
+
+model-plots: all $(PIP_STAMP)
+	-signoff sim signoff/huarail.toml model --corner typical --out $(MODEL_RUNS)/model
+	-signoff sim signoff/huarail.toml wake --corner typical --at iload=100n,1u,2u --out $(MODEL_RUNS)/load
+	-signoff sim signoff/huarail.toml wake --corner typical --at tclk=100n --at tstop=24u --out $(MODEL_RUNS)/clock_10
+	-signoff sim signoff/huarail.toml wake --corner typical --at tclk=25n --at tstop=10u --out $(MODEL_RUNS)/clock_40
+	-signoff sim signoff/huarail.toml hold --corner typical --samples 0 --out $(MODEL_RUNS)/hold
+	python3 bench/model_plots.py $(MODEL_RUNS)/model/spec/model/typical/model.json \
+		--wake-runs $(MODEL_RUNS)/load $(MODEL_RUNS)/clock_10 $(MODEL_RUNS)/clock_40 \
+		--hold-runs $(MODEL_RUNS)/hold/spec/hold --png doc/model_wake.png > $(MODEL_RUNS)/summary.md
+	cat $(MODEL_RUNS)/summary.md

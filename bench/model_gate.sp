@@ -15,10 +15,11 @@ xdriver gate_drive gate vpp 0 driver
 cgate gate 0 10p
 
 .tran 0.1n {5*tedge} 0 2n
-.meas tran enable_up when v(gate_en)='vdd/2' rise=1
-.meas tran gate_10 when v(gate)='0.1*vhold' rise=1
-.meas tran gate_90 when v(gate)='0.9*vhold' rise=1
-.meas tran enable_down when v(gate_en)='vdd/2' fall=1
-.meas tran gate_down_90 when v(gate)='0.9*vhold' fall=1
-.meas tran gate_down_10 when v(gate)='0.1*vhold' fall=1
+.meas tran enable_up when v(gate_en)='vdd/2' rise=1 td={tedge-50n}
+.meas tran gate_10 when v(gate)='0.1*vhold' rise=1 td={tedge-50n}
+.meas tran gate_90 when v(gate)='0.9*vhold' rise=1 td={tedge-50n}
+.meas tran gate_charge integ i(vsource) from={tedge} to={tedge+200n}
+.meas tran enable_down when v(gate_en)='vdd/2' fall=1 td={3*tedge-50n}
+.meas tran gate_down_90 when v(gate)='0.9*vhold' fall=1 td={3*tedge-50n}
+.meas tran gate_down_10 when v(gate)='0.1*vhold' fall=1 td={3*tedge-50n}
 .end

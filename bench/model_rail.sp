@@ -1,5 +1,5 @@
 * Huarail rail: precharge level, all units pumping from it, then the rail discharged with the pump idle
-.param tclk=50n tclock=1u nramp=40 isink=50u tsink=300n
+.param tclk=50n tclock=1u nramp=36 isink=50u tsink=300n
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 200n {vdd})
@@ -30,10 +30,6 @@ xboost2 ph1b ph2b vpp vdd 0 doubler cfly=1p
 xassist ph1a ph2a vpp vdd 0 doubler cfly=1p
 xreservoir vpp 0 vppcap
 
-* OPEN-CIRCUIT COPY
-* One more unit on the boost phases, with no load, as in the pump bench.
-xopen ph1b ph2b vopen vdd 0 doubler cfly=0.5p
-
 * EVERYTHING ELSE ON VPP
 xshift_div div_en div_on div_enb vdd vpp 0 shifter
 xdivider vpp div_enb div_en tap vdd 0 divider
@@ -49,10 +45,10 @@ isink vpp 0 pwl(0 0 {tsinkstart} 0 {tsinkstart+1n} {isink} {tsinkstart+tsink} {i
 .tran 1n {tsinkstart+tsink+50n}
 
 .control
-save vpp vopen vdd#branch
+save vpp
 run
 set wr_singlescale
 set wr_vecnames
-wrdata rail.txt vpp vopen i(vdd)
+wrdata rail.txt vpp
 .endc
 .end

@@ -1,4 +1,6 @@
 import argparse
+import dataclasses
+import json
 import os
 import re
 import subprocess
@@ -96,9 +98,11 @@ def flats(points, shortest=0.5e-6):
 
 CLOCK_HZ = 20e6
 LOAD = 1e-6                              # VPP sink of the wake bench
-C_GATE = 10e-12                          # gate load of the gate deck
+GATE_LEVEL = 2.45                        # VPP of the gate deck
 C_TAP = 9.8e-12                          # tap to ground through both speed-up capacitors
-RAIL = dict(tclock=1e-6, nramp=40, isink=50e-6, tsink=300e-9)
+HOLD_LEVEL = 2.45                        # VPP between the thresholds
+RAIL = dict(tclock=1e-6, nramp=36, isink=50e-6, tsink=300e-9)
+WAKE_STOP = 12e-6                        # GATE is in hold by then at every corner
 
 
 def fit_detector(environment, figures):
@@ -136,10 +140,12 @@ def fit_noise(environment, figures):
 
 
 def fit_gate(environment, figures):
+    """Driver resistance and the capacitance that GATE takes from VPP, driver and shifter included."""
     _, text, seconds = simulate("gate", "bench/model_gate.sp", environment)
     rise = logged(text, "gate_90") - logged(text, "gate_10")
+    c_gate = fit.charge_capacitance(-logged(text, "gate_charge"), GATE_LEVEL)
     figures["gate_cpu_s"] = seconds
-    return fit.driver_resistance(rise, C_GATE)
+    return fit.driver_resistance(rise, c_gate), c_gate
 
 
 def fit_hold(environment, figures):
@@ -150,6 +156,7 @@ def fit_hold(environment, figures):
     supply = -logged(text, "supply_low_a")
     figures["hold_cpu_s"] = seconds
     figures["hold_switching_ua"] = (supply - pump.input_current(currents[0])) * 1e6
+    figures["pump_idle_ua"] = -logged(text, "idle_a") * 1e6
     return dict(hold_levels=levels, hold_currents=currents, hold_voc=logged(text, "vopen_v"))
 
 
@@ -157,15 +164,14 @@ def fit_rail(environment, r_divider, figures):
     period = 1 / CLOCK_HZ
     params = {name: f"{value:g}" for name, value in RAIL.items()}
     folder, _, seconds = simulate("rail", "bench/model_rail.sp", environment, params)
-    time, waves = measure.read_waveforms(folder / "rail.txt", ["vpp", "vopen", "i(vdd)"])
+    time, waves = measure.read_waveforms(folder / "rail.txt", ["vpp"])
     tclock, nramp = RAIL["tclock"], RAIL["nramp"]
 
     def leak(level):
         return LOAD + level / r_divider
 
-    # PRECHARGE AND OPEN CIRCUIT
+    # PRECHARGE
     v_precharge = float(np.interp(tclock, time, waves["vpp"]))
-    voc = measure.average(time, waves["vopen"], tclock + (nramp - 10) * period, tclock + nramp * period)
 
     # CAPACITANCE, PUMP IDLE
     sink = tclock + nramp * period + 100e-9
@@ -181,8 +187,7 @@ def fit_rail(environment, r_divider, figures):
     keep = levels > 1.0
 
     figures["rail_cpu_s"] = seconds
-    figures["pump_idle_ua"] = -measure.average(time, waves["i(vdd)"], *window) * 1e6
-    return dict(voc=voc, v_precharge=v_precharge, c_reservoir=c_reservoir,
+    return dict(v_precharge=v_precharge, c_reservoir=c_reservoir,
                 ramp_levels=levels[keep], ramp_currents=currents[keep])
 
 
@@ -196,11 +201,15 @@ def wake_error_pct(model, transistors):
 
 
 def transistor_wake(environment, figures):
+    """The wake bench's deck, stopped at WAKE_STOP, with GATE's final value taken there as on the model."""
     vdd = float(environment["SIGNOFF_VDD"])
-    folder, _, seconds = simulate("wake", "bench/wake.sp", environment)
-    time, waves = measure.read_waveforms(folder / "wake.txt", ["pd", "gate", "vpp", "ready"])
+    folder, _, seconds = simulate("wake", "bench/wake.sp", environment, {"tstop": f"{WAKE_STOP:g}"})
+    time, waves = measure.read_waveforms(folder / "wake.txt", ["pd", "gate", "vpp"])
     figures["wake_cpu_s"] = seconds
-    return measure.wake(time, waves, vdd)
+    release = measure.next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
+    final = waves["gate"][-1]
+    gate_up = measure.next_edge(time, waves["gate"], 0.9 * final, "rise", release, "GATE at 90% of final")
+    return {"wake_time_us": (gate_up - release) * 1e6, "gate_final_v": final, "vpp_peak_v": waves["vpp"][time >= release].max()}
 
 
 def model_figures(environment):
@@ -209,14 +218,16 @@ def model_figures(environment):
     vdd = float(environment["SIGNOFF_VDD"])
     detector_fit, r_divider, comparator_current = fit_detector(environment, figures)
     noise_estimate, tap_noise_ratio = fit_noise(environment, figures)
-    r_driver = fit_gate(environment, figures)
+    r_driver, c_gate = fit_gate(environment, figures)
     hold = fit_hold(environment, figures)
     rail = fit_rail(environment, r_divider, figures)
 
+    # The 1 pF units take the open-circuit voltage of the 0.5 pF copy, since their switches and
+    # parasitics scale with the flying capacitance.
     parameters = fit.loop_parameters(vdd=vdd, clock_hz=CLOCK_HZ, load=LOAD, r_divider=r_divider, r_driver=r_driver,
-                                     detector_fit=detector_fit, **hold, **rail)
+                                     c_gate=c_gate, detector_fit=detector_fit, voc=hold["hold_voc"], **hold, **rail)
 
-    time, waves = simulate_wake(parameters)
+    time, waves = simulate_wake(parameters, stop=WAKE_STOP)
     model_wake = wake_time(time, waves) * 1e6
     transistors = transistor_wake(environment, figures)
 
@@ -226,6 +237,8 @@ def model_figures(environment):
         "transistor_wake_time_us": transistors["wake_time_us"],
         "model_vpp_peak_v": waves["vpp"].max(),
         "transistor_vpp_peak_v": transistors["vpp_peak_v"],
+        "model_gate_final_v": waves["gate"][-1],
+        "transistor_gate_final_v": transistors["gate_final_v"],
         "hold_open_ratio": parameters.hold_open_ratio,
         "hold_factor": parameters.hold_factor,
         "hold_limit_factor": parameters.hold_limit_factor,
@@ -235,6 +248,7 @@ def model_figures(environment):
         "c_reservoir_pf": parameters.c_reservoir * 1e12,
         "r_divider_mohm": parameters.r_divider * 1e-6,
         "r_driver_ohm": parameters.r_driver,
+        "c_gate_pf": parameters.c_gate * 1e12,
         "v_precharge_v": parameters.v_precharge,
         "vth_high_v": parameters.vth_high,
         "vth_low_v": parameters.vth_low,
@@ -262,6 +276,9 @@ def hold_figures(environment):
     figures["hold_open_ratio"] = hold["hold_voc"] / vdd
     figures["hold_factor"] = conductance / (CLOCK_HZ * cfly)
     figures["hold_limit_factor"] = limit / (CLOCK_HZ * cfly * vdd)
+    current = pump.limited_current(HOLD_LEVEL, hold["hold_voc"], conductance, limit)
+    figures["hold_current_ua"] = current * 1e6
+    figures["hold_current_share"] = current / pump.ideal_current(HOLD_LEVEL, hold["hold_voc"], CLOCK_HZ, cfly)
     return figures
 
 
@@ -277,7 +294,9 @@ def main():
     if arguments.hold_only:
         figures = hold_figures(environment)
     else:
-        _, figures = model_figures(environment)
+        parameters, figures = model_figures(environment)
+        record = {"parameters": dataclasses.asdict(parameters), "figures": figures}
+        (Path(environment["SIGNOFF_DIR"]) / "model.json").write_text(json.dumps(record, indent=1, default=float))
         print("comparator_noise_estimate_uv is an estimate from .noise of the comparator with its divider")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -68,6 +68,13 @@ def fit_unit(levels, currents, voc):
     return 1 / resistance_slope, limit
 
 
+def charge_capacitance(charge, level):
+    """Capacitance that takes charge from a rail at level."""
+    if not charge > 0 or not level > 0:
+        raise FitError(f"no charge drawn ({charge} C at {level} V)")
+    return charge / level
+
+
 def driver_resistance(rise_10_90, c_gate):
     """Resistance that charges the gate from 10% to 90% of VPP in rise_10_90."""
     if not rise_10_90 > 0:
@@ -151,7 +158,7 @@ def fit_detector(flips):
 # PARAMETERS
 
 def loop_parameters(vdd, clock_hz, load, hold_levels, hold_currents, hold_voc, ramp_levels, ramp_currents, voc,
-                    c_reservoir, r_divider, r_driver, v_precharge, detector_fit, base=LoopParameters()):
+                    c_reservoir, c_gate, r_divider, r_driver, v_precharge, detector_fit, base=LoopParameters()):
     """LoopParameters from the block fits: the hold unit from its forced levels, then the 1 pF units
     from the ramp of all four units less the hold unit's share."""
     hold_conductance, hold_limit = fit_unit(hold_levels, hold_currents, hold_voc)
@@ -159,7 +166,7 @@ def loop_parameters(vdd, clock_hz, load, hold_levels, hold_currents, hold_voc, r
         vdd=vdd, clock_hz=clock_hz, load=load, hold_open_ratio=hold_voc / vdd,
         hold_factor=hold_conductance / (clock_hz * base.hold_cfly),
         hold_limit_factor=hold_limit / (clock_hz * base.hold_cfly * vdd),
-        open_ratio=voc / vdd, c_reservoir=c_reservoir, r_divider=r_divider, r_driver=r_driver,
+        open_ratio=voc / vdd, c_reservoir=c_reservoir, c_gate=c_gate, r_divider=r_divider, r_driver=r_driver,
         v_precharge=v_precharge, **detector_fit,
     )
     hold_share = np.array([parameters.pump_current(level) for level in ramp_levels])

@@ -4,6 +4,8 @@ import math
 import numpy as np
 from scipy.linalg import expm
 
+from model import pump
+
 
 @dataclasses.dataclass(frozen=True)
 class LoopParameters:
@@ -65,8 +67,8 @@ class LoopParameters:
         total = 0.0
         for cfly, factor, limit_factor, voc in self.running_units(boost, assist):
             if cfly:
-                drive = factor * self.clock_hz * cfly * (voc - vpp)
-                total += drive / (1 + abs(drive) / (limit_factor * self.clock_hz * cfly * self.vdd))
+                total += pump.limited_current(vpp, voc, factor * self.clock_hz * cfly,
+                                              limit_factor * self.clock_hz * cfly * self.vdd)
         return total
 
     def pump_conductance(self, vpp, boost=False, assist=False):

@@ -21,6 +21,17 @@ def output_current(vpp, voc, resistance):
     return (voc - vpp) / resistance
 
 
+def ideal_current(vpp, voc, clock_hz, cfly, stages=STAGES):
+    """Output current of a unit in its slow-switching limit, with switches of no resistance."""
+    return output_current(vpp, voc, output_resistance(clock_hz, cfly, stages=stages))
+
+
+def limited_current(vpp, voc, conductance, limit):
+    """A unit as its conductance in series with a current limit, which it nears far below voc."""
+    drive = conductance * (voc - vpp)
+    return drive / (1 + abs(drive) / limit)
+
+
 def input_current(output, switching=0.0, stages=STAGES):
     """Current from VDD. Each stage takes the output current again from its clock driver."""
     return (stages + 1) * output + switching

@@ -4,9 +4,11 @@ from model.loop import DESIGN, Loop
 from model.sequencer import Sequencer
 
 
-def simulate_wake(parameters=DESIGN, release=1.001e-6, reset_release=0.301e-6, stop=14e-6, substeps=10):
+def simulate_wake(parameters=DESIGN, release=1e-6, reset_release=0.301e-6, stop=14e-6, substeps=10):
     """The wake bench on the model: PD falls at release, CLK rises at every multiple of its period.
 
+    In the wake bench PD falls at the same moment as a CLK edge, and the sequencer sees the new PD
+    at that edge, so an edge within a thousandth of a period of release sees PD low here too.
     Returns the time axis and the waveforms pd, vpp, gate, vpp_ok, ready and the sequencer's outputs.
     """
     loop = Loop(parameters)
@@ -27,7 +29,7 @@ def simulate_wake(parameters=DESIGN, release=1.001e-6, reset_release=0.301e-6, s
     sample(True, outputs)
     for cycle in range(cycles):
         edge = cycle * period
-        pd = edge < release
+        pd = edge < release - period * 1e-3
         if edge < reset_release:
             sequencer.reset()
             outputs = sequencer.outputs
@@ -37,11 +39,11 @@ def simulate_wake(parameters=DESIGN, release=1.001e-6, reset_release=0.301e-6, s
             loop.step(period / substeps, outputs.bias_en, outputs.div_en, outputs.pump_en,
                       outputs.boost, outputs.assist, outputs.gate_en)
             time.append(loop.time)
-            sample(loop.time < release, outputs)
+            sample(loop.time < release - period * 1e-3, outputs)
     return np.array(time), {name: np.array(values) for name, values in waves.items()}
 
 
-def wake_time(time, waves, release=1.001e-6):
+def wake_time(time, waves, release=1e-6):
     """PD release to GATE at 90% of its value at the end of the run, as the wake bench measures it."""
     final = waves["gate"][-1]
     gate = waves["gate"]

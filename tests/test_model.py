@@ -9,8 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
+import model_plots  # noqa: E402
 import model_run  # noqa: E402
-from model import detector, fit, pump  # noqa: E402
+from model import detector, fit, hold, pump  # noqa: E402
 from model.loop import DESIGN, RANGES, Loop, LoopParameters  # noqa: E402
 from model.sequencer import CONNECT, CONNECT_CYCLES, DRAIN, ON, RAMP, SETTLE, Sequencer  # noqa: E402
 from model.wake import simulate_wake, wake_time  # noqa: E402
@@ -41,6 +42,14 @@ def test_input_current_of_a_tripler():
     assert pump.input_current(1e-6, switching=0.5e-6) == pytest.approx(3.5e-6)
     assert pump.output_current(2.5, 3.5, 100e3) == pytest.approx(10e-6)
     assert pump.output_current(3.5, 2.5, 100e3) == pytest.approx(-10e-6)
+
+
+def test_ideal_and_limited_unit_currents():
+    assert pump.ideal_current(2.6, 3.6, 20e6, 1e-12) == pytest.approx(20e-6)
+    assert pump.ideal_current(2.6, 3.6, 20e6, 0.5e-12) == pytest.approx(10e-6)
+    assert pump.limited_current(2.0, 3.0, 10e-6, 10e-6) == pytest.approx(5e-6)
+    assert pump.limited_current(4.0, 3.0, 10e-6, 10e-6) == pytest.approx(-5e-6)
+    assert pump.limited_current(2.0, 3.0, 10e-6, 1e9) == pytest.approx(10e-6)
 
 
 def test_unit_current_is_conductance_in_series_with_limit():
@@ -235,6 +244,14 @@ def test_rail_capacitance_from_discharge():
         fit.rail_capacitance(time, 2.0 + 0.8e6 * time, 0, 1e-6, 50e-6)
 
 
+def test_gate_capacitance_from_its_charge():
+    assert fit.charge_capacitance(24.5e-12, 2.45) == pytest.approx(10e-12)
+    with pytest.raises(fit.FitError):
+        fit.charge_capacitance(-24.5e-12, 2.45)
+    with pytest.raises(fit.FitError):
+        fit.charge_capacitance(float("nan"), 2.45)
+
+
 def test_driver_resistance():
     assert fit.driver_resistance(10e-12 * 1e3 * math.log(9), 10e-12) == pytest.approx(1e3)
     with pytest.raises(fit.FitError):
@@ -265,6 +282,81 @@ def test_flip_levels_on_ramps_and_late_flip():
     late = np.where((time > 1.7e-6) & (time < 4.5e-6), 1.2, 0.0)
     with pytest.raises(fit.FitError):
         fit.flip_levels(time, vpp, late, points, 0.6)
+
+
+# HOLD
+
+def hold_parameters(**changes):
+    """A hold unit with no current limit and no divider, 70 pF on VPP, and comparator delays without area."""
+    return DESIGN.replace(**{"load": 1e-6, "r_divider": 1e30, "hold_limit_factor": 1e9, "c_reservoir": 60e-12,
+                             "c_gate": 10e-12, "rise_delay": 100e-9, "rise_area": 0.0, "fall_delay": 200e-9,
+                             "fall_area": 0.0, **changes})
+
+
+def test_hold_slopes_and_ripple_known_answer():
+    parameters = hold_parameters()
+    # 18 uS from 3.456 V gives 17.478 uA at 2.485 V, 16.478 uA net into 70 pF
+    rise, fall = hold.hold_slopes(parameters, 2.485)
+    assert rise == pytest.approx(16.478e-6 / 70e-12, rel=1e-4)
+    assert fall == pytest.approx(-1e-6 / 70e-12)
+    # each end overshoots by its slope times the comparator delay and one clock period
+    highest, lowest = hold.ripple(parameters)
+    assert highest == pytest.approx(2.485 + 16.478e-6 / 70e-12 * 150e-9, abs=1e-5)
+    assert lowest == pytest.approx(2.425 - 1e-6 / 70e-12 * 250e-9, abs=1e-6)
+    noisy_high, noisy_low = hold.ripple(parameters, noise_rms=1e-3)
+    assert noisy_high == pytest.approx(highest + 3e-3) and noisy_low == pytest.approx(lowest - 3e-3)
+
+
+def test_hold_duty_and_current():
+    parameters = hold_parameters()
+    highest, lowest = hold.ripple(parameters)
+    rise, fall = hold.hold_slopes(parameters, (highest + lowest) / 2)
+    duty = hold.duty(parameters)
+    assert duty == pytest.approx(-fall / (rise - fall))
+    assert 0.05 < duty < 0.07
+    # a tripler takes three times its output from VDD, and its drivers switch only in bursts
+    current = hold.hold_current(parameters, comparator=0.4e-6, idle=0.3e-6, switching=10e-6)
+    assert current == pytest.approx(0.4e-6 + 0.3e-6 + 3e-6 + duty * 10e-6)
+
+
+def test_hold_model_stays_inside_its_window():
+    parameters = DESIGN.replace(load=1e-6)
+    highest, lowest = hold.ripple(parameters)
+    _, levels, flags = hold.simulate_hold(parameters, 1500)
+    assert flags.any() and not flags.all()
+    assert lowest - 1e-3 <= levels[500:].min() < parameters.vth_low
+    assert parameters.vth_high < levels.max() <= highest + 1e-3
+
+
+def test_hold_unit_too_weak_for_its_load():
+    with pytest.raises(ValueError):
+        hold.ripple(hold_parameters(load=30e-6))
+
+
+# PLOT INPUTS
+
+def test_spice_numbers_and_deck_params():
+    assert model_plots.spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert model_plots.spice_number("10meg") == pytest.approx(1e7)
+    assert model_plots.spice_number("50n") == pytest.approx(5e-8)
+    with pytest.raises(model_plots.PlotError):
+        model_plots.spice_number("5x")
+    deck = ".param vdd=1.2 iload=100n\n.param tclk=50n tstop={iload < 0.5u ? 80u : 34u}\n.param iload=1u\n"
+    assert model_plots.deck_params(deck, ["iload", "tclk", "vdd"]) == pytest.approx(
+        {"iload": 1e-6, "tclk": 5e-8, "vdd": 1.2})
+    with pytest.raises(model_plots.PlotError):
+        model_plots.deck_params(deck, ["trelease"])
+
+
+def test_model_record_must_be_there_and_whole(tmp_path):
+    with pytest.raises(model_plots.PlotError):
+        model_plots.load_record(tmp_path / "model.json")
+    (tmp_path / "model.json").write_text('{"figures": {}}')
+    with pytest.raises(model_plots.PlotError):
+        model_plots.load_record(tmp_path / "model.json")
+    (tmp_path / "model.json").write_text('{"parameters": {"vdd": 1.2, "no_such": 1}, "figures": {}}')
+    with pytest.raises(model_plots.PlotError):
+        model_plots.load_record(tmp_path / "model.json")
 
 
 # SEQUENCER AND WAKE
@@ -349,7 +441,7 @@ def test_model_wake_follows_the_sequencer():
     took = wake_time(time, waves)
     assert 1.5e-6 < took < 6e-6
     connect = time[np.flatnonzero(np.diff(waves["gate_en"]) > 0)[0] + 1]
-    assert connect - 1.001e-6 < took < connect - 1.001e-6 + 0.5e-6
+    assert connect - 1e-6 < took < connect - 1e-6 + 0.5e-6
     assert 2.4 < waves["gate"][-1] < 2.6
 
 
