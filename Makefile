@@ -56,3 +56,8 @@ wake: all $(PIP_STAMP)
 
 clean:
 	rm -rf build
+
+# Sequencer through the kit's OpenROAD flow, with its slack and route figures
+.PHONY: flow
+flow:
+	python3 flow/flow.py
