@@ -87,3 +87,8 @@ model-plots: all $(PIP_STAMP)
 		--wake-runs $(MODEL_RUNS)/load $(MODEL_RUNS)/clock_10 $(MODEL_RUNS)/clock_40 \
 		--hold-runs $(MODEL_RUNS)/hold/spec/hold --png doc/model_wake.png > $(MODEL_RUNS)/summary.md
 	cat $(MODEL_RUNS)/summary.md
+
+# Sequencer through the kit's OpenROAD flow, with its slack and route figures
+.PHONY: flow
+flow:
+	python3 flow/flow.py
