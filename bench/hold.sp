@@ -2,9 +2,9 @@
 .include $ROOT/spice/huarail.spice
 .include $ROOT/bench/macro_fixture.inc
 
-* Three hold cycles after READY fit in 1,600 clock cycles at 100 nA and 680 at 1 uA
+* Two whole hold cycles after READY fit in 1,720 clock cycles at 100 nA and 680 at 1 uA
 .param vdd=1.2 iload=100n
-.param tclk=50n nclk=1e6 trelease=1u tstop={iload < 0.5u ? 80u : 34u}
+.param tclk=50n nclk=1e6 trelease=1u tstop={iload < 0.5u ? 86u : 34u}
 vpd pd_src 0 pwl(0 0 200n {vdd} {trelease} {vdd} {trelease+1n} 0)
 
 .tran 1n {tstop} uic
