@@ -3,12 +3,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import hold, read_waveforms  # noqa: E402
+from measure import average, hold, read_waveforms  # noqa: E402
 
 
 def main(argv=None):
@@ -21,7 +22,9 @@ def main(argv=None):
 
     time, waves = read_waveforms(args.waveforms, ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"])
     figures = hold(time, waves, args.vdd)
-    supply = -(waves["i(vdd)"] + waves["i(vddseq)"]) * 1e6
+    supply = -(waves["i(vdd)"] + waves["i(vddseq)"])
+    edges = np.arange(time[0], time[-1], 1e-6)
+    means = [average(time, supply, start, start + 1e-6) * 1e6 for start in edges[:-1]]
 
     figure, (rail, current) = plt.subplots(2, 1, figsize=(7, 4.4), dpi=90, sharex=True,
                                            gridspec_kw={"height_ratios": [3, 1]})
@@ -37,9 +40,9 @@ def main(argv=None):
     rail.legend(fontsize=7, loc="upper right")
     rail.grid(alpha=0.3)
 
-    current.plot(time * 1e6, supply, linewidth=0.6)
-    current.set_yscale("symlog", linthresh=1)
-    current.set_ylabel("VDD (uA)")
+    current.stairs(means, edges * 1e6, linewidth=1.0)
+    current.set_yscale("log")
+    current.set_ylabel("VDD, 1 us mean (uA)", fontsize=8)
     current.set_xlabel("time (us)")
     current.grid(alpha=0.3)
     figure.tight_layout()

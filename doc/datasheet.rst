@@ -145,12 +145,233 @@ The detector thresholds follow VREF at about 4.04 times (falling) and 4.14 times
 Results
 -------
 
-RESULTS
+Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). "Schematic" figures come from transistor runs of the leaf schematics, with the sequencer's RTL in Icarus behind kit buffer cells. "Extraction" figures come from the drawn shifter and driver with their extracted wiring. Each figure can be rerun alone with ``signoff sim signoff/huarail.toml BENCH --corner CORNER``. The runs are:
+
+- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 0e5b12c. Its hold and wake decks had a 20 ns largest step, which the project has since set back to 1 ns (design notes, Solver settings). In that run the hold at fast_hot with 100 nA timed out, and 6 of the 30 hold runs with mismatch stopped in the solver, so those figures are open and the mismatch statistics cover only the runs that finished.
+- B: ``signoff run signoff/core.toml`` of the same CI run.
+- C: *model at slow_cold*, ``signoff sim signoff/huarail.toml model --corner slow_cold`` on commit 5375147.
+- D: *reset*, ``signoff sim signoff/huarail.toml reset`` on commit 6a79065.
+- E: *flow*, ``signoff sim signoff/huarail.toml flow`` on commit 6a79065.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 14 14 8 4
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+     - Run
+   * - Wake time, PD release to GATE at 90% (us)
+     - at most 10 (stretch 5)
+     - 2.92
+     - 4.02
+     - 2.76
+     - schematic
+     - A
+   * - GATE at the end of the wake run (V)
+     - 2.3 to 2.7
+     - 2.425
+     - 2.427
+     - 2.525
+     - schematic
+     - A
+   * - READY after PD release (us)
+     - at most 10 (stretch 5)
+     - 4.85
+     - 6.60
+     - 3.90
+     - schematic
+     - A
+   * - Highest VPP of the wake run (V)
+     - at most 3.0
+     - 2.665
+     - 2.600
+     - 2.696
+     - schematic
+     - A
+   * - Lowest VPP in hold, 100 nA / 1 uA (V)
+     - at least 2.3
+     - 2.427 / 2.415
+     - 2.428 / 2.413
+     - open / 2.412
+     - schematic
+     - A
+   * - Highest VPP in hold, 100 nA / 1 uA (V)
+     - at most 2.7
+     - 2.555 / 2.548
+     - 2.526 / 2.519
+     - open / 2.581
+     - schematic
+     - A
+   * - VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma (V)
+     - 2.3 to 2.7
+     - 2.380, 2.585 (7 runs)
+     - 2.381, 2.555 (10 runs)
+     - 2.378, 2.623 (7 runs)
+     - schematic
+     - A
+   * - Hold current from VDD, 100 nA on VPP (uA)
+     - at most 4 (stretch 2)
+     - 2.07
+     - 
+     - 
+     - schematic
+     - A
+   * - Hold current from VDD, 1 uA on VPP (uA)
+     - printed
+     - 5.81
+     - 5.94
+     - 6.90
+     - schematic
+     - A
+   * - Power-down current of the analog blocks (nA)
+     - at most 200
+     - 
+     - 
+     - 28.9
+     - schematic
+     - A
+   * - Sequencer's output cells in power-down (nA)
+     - printed
+     - 
+     - 
+     - 63.3
+     - schematic
+     - A
+   * - Shifter delay, VDD 1.08 V, VPP 2.7 V, first edge included (ns)
+     - at most 5
+     - 
+     - 1.11
+     - 
+     - extraction
+     - B
+   * - Shifter delay at VPP 3.0 V, and at VDD 1.32 V with VPP 2.3 V (ns)
+     - at most 5
+     - 
+     - 1.09, 2.39
+     - 
+     - schematic
+     - A
+   * - Shifter VPP charge per full cycle (pC)
+     - at most 0.5
+     - 0.085
+     - 0.131
+     - 0.094
+     - extraction
+     - B
+   * - Shifter static current from VPP (nA)
+     - at most 1
+     - 0.16
+     - 0.07
+     - 0.26
+     - schematic
+     - A
+   * - Pump VPP 10 us after start, unregulated (V)
+     - at least 2.7
+     - 3.435
+     - 3.117
+     - 3.729
+     - schematic
+     - A
+   * - Pump open-circuit ratio
+     - at least 2.85, printed
+     - 2.884
+     - 2.896
+     - 2.863
+     - schematic
+     - A
+   * - Detector thresholds, rising and falling (V)
+     - 2.465 to 2.505, 2.405 to 2.445
+     - 2.486, 2.421
+     - 2.483, 2.421
+     - 2.487, 2.420
+     - schematic
+     - A
+   * - Comparator loop delay (ns)
+     - 250, target
+     - 
+     - 
+     - 242
+     - schematic
+     - A
+   * - Comparator current from VDD, IBIAS excluded (uA)
+     - at most 0.5
+     - 0.380
+     - 0.345
+     - 0.442
+     - schematic
+     - A
+   * - Comparator current in power-down (nA)
+     - at most 20
+     - 
+     - 
+     - 7.8
+     - schematic
+     - A
+   * - Clock buffer current, PUMP_EN low and pump gated, clock running (uA)
+     - printed
+     - 0.259, 0.321
+     - 0.247, 0.295
+     - 0.285, 0.822
+     - schematic
+     - A
+   * - VREF held at VDD: highest GATE (mV), VPP peak (V), TIMEOUT (us)
+     - GATE within 100 mV
+     - 
+     - 
+     - 0.7, 3.722, 12.90
+     - schematic
+     - A
+   * - Model wake time against the transistors (%)
+     - at most 15
+     - 
+     - 2.3
+     - 
+     - model
+     - C
+   * - Sequencer bench, failed checks and listed misses
+     - 0 failed
+     - 0, 1
+     - 
+     - 
+     - RTL
+     - A
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - 
+     - 
+     - RTL
+     - D
+   * - Sequencer setup and hold slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - 22.06, 0.103
+     - 
+     - 
+     - flow
+     - E
+   * - Violations after detailed routing
+     - 0
+     - 0
+     - 
+     - 
+     - flow
+     - E
 
 Open items
 ----------
 
-OPEN
+Every open item stands in ``signoff/pending``, and the failures met on the way are in the design notes. The ones an integrator must know are these:
+
+- **Hold under mismatch.** Some hold runs with mismatch stop in the solver on the hold unit's isolation junction, so the two mismatch rows have no figure from all 30 runs. The runs that finish keep VPP between 2.378 V and 2.623 V at mean and 3 sigma.
+- **Dead reference.** With VREF held at VDD the pump runs unregulated until TIMEOUT. VPP peaks at 3.72 V and stays above the 3.3 V rating of the hv devices for 28.6 us at fast_hot, while GATE stays at 0 V (review RV5).
+- **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
+- **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. The wake time meets its 5 us goal at every corner.
+- **Not built yet.** The sequencer's own ON and OFF currents from its synthesised netlist (the hold and power-down figures count only its kit output cells), the whole-circuit re-wake after a cancelled RAMP, and the block benches at the crossings of the ranges.
+- **CI time.** The whole CI run takes about 409 CPU minutes, so a two-core machine needs about 205 minutes against the 100 minute aim (review RV1).
 
 Plots
 -----
@@ -161,7 +382,7 @@ Plots
 
 .. figure:: hold_typical.png
 
-   Hold at typical with 100 nA on VPP, and the VDD current (``make hold-plot``).
+   Hold at typical with 100 nA on VPP, and the VDD current in 1 us means (``make hold-plot``). The picture was drawn from the waveforms of run A.
 
 .. figure:: shifter_edges.png
 

@@ -16,30 +16,21 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ## Results
 
-Every figure below comes from transistor-level runs of the schematics with estimated wire loads (no layout is drawn yet), with the sequencer's RTL in Icarus behind kit buffer cells. They were printed by the whole `signoff run signoff/huarail.toml` that CI makes, and each can be rerun alone with `signoff sim signoff/huarail.toml BENCH --corner CORNER`. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). The source of every figure is the schematic.
+The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 0e5b12c (run A of the datasheet), whose hold and wake decks had a 20 ns largest step, since set back to 1 ns. The extracted shifter's figures come from `signoff run signoff/core.toml` of the same CI run (run B), and the model's from *model at slow_cold* on commit 5375147 (run C). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
 
-| Figure | Limit | typical | slow_cold | fast_hot | Bench |
+| Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Wake time, PD release to GATE at 90% (us) | at most 10 | 3.34 | 4.03 | 2.27 | wake |
-| GATE at the end of the wake run (V) | 2.3 to 2.7 | 2.498 | 2.429 | 2.460 | wake |
-| READY after PD release (us) | | 6.20 | 9.05 | 4.65 | wake |
-| Highest VPP of the wake run (V) | at most 3.0 | 2.618 | 2.588 | 2.697 | wake |
-| Lowest VPP in hold, 100 nA and 1 uA (V) | at least 2.3 | 2.419 | 2.418 | 2.416 | hold |
-| Highest VPP in hold, 100 nA and 1 uA (V) | at most 2.7 | 2.517 | 2.505 | 2.527 | hold |
-| VPP in hold under mismatch, mean and 3 sigma, 1 uA (V) | 2.3 to 2.7 | open | open | open | hold |
-| Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 2.08 | | | hold |
-| Power-down current of the analog blocks (nA) | at most 200 | | | 25.6 | powerdown |
-| Sequencer buffers in power-down (nA) | printed | | | 57.4 | powerdown |
-| Pump VPP 10 us after start, unregulated (V) | at least 2.7 | 3.435 | 3.117 | 3.729 | pump |
-| Pump open-circuit ratio | at least 2.85, printed | 2.885 | 2.896 | 2.863 | pump |
-| Shifter delay, first edge included (ns) | at most 5 at slow_cold | 1.31 | 1.17 | 0.97 | shifter |
-| Shifter VPP charge per full cycle (pC) | at most 0.5 | 0.088 | 0.138 | 0.096 | shifter |
-| Detector thresholds, rising and falling (V) | 2.465 to 2.505, 2.405 to 2.445 | 2.486, 2.424 | 2.482, 2.425 | 2.486, 2.423 | comparator |
-| Comparator loop delay (ns) | 250, target | 234 | 253 | 201 | comparator |
+| Wake time, PD release to GATE at 90% (us) | at most 10 (stretch 5) | 2.92 | 4.02 | 2.76 | A |
+| READY after PD release (us) | at most 10 (stretch 5) | 4.85 | 6.60 | 3.90 | A |
+| Lowest VPP in hold, 100 nA / 1 uA (V) | at least 2.3 | 2.427 / 2.415 | 2.428 / 2.413 | open / 2.412 | A |
+| Highest VPP in hold, 100 nA / 1 uA (V) | at most 2.7 | 2.555 / 2.548 | 2.526 / 2.519 | open / 2.581 | A |
+| Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 2.07 | | | A |
+| Power-down current of the analog blocks (nA) | at most 200 | | | 28.9 | A |
+| Shifter delay, VDD 1.08 V, VPP 2.7 V, extracted (ns) | at most 5 | | 1.11 | | B |
+| Shifter VPP charge per full cycle, extracted (pC) | at most 0.5 | 0.085 | 0.131 | 0.094 | B |
+| Model wake time against the transistors (%) | at most 15 | | 2.3 | | C |
 
-The hold runs with mismatch are open. Of the 30 runs, 5 stop with "timestep too small". The 25 that finish keep VPP between 2.38 V and 2.55 V at mean and 3 sigma at every corner, but the rows need every sample.
-
-The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+The hold at fast_hot with 100 nA timed out in run A, and 6 of the 30 hold runs with mismatch stopped in the solver, so those rows are open. The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ![Wake at typical](doc/wake_typical.png)
 
@@ -63,6 +54,10 @@ The layout of the core and its picture `doc/shifter_layout.png`:
 
     make layout layout-png
 
+The other pictures of the datasheet (`doc/hold_typical.png`, `doc/shifter_edges.png`, `doc/model_wake.png`):
+
+    make hold-plot shifter-plot model-plots
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification from the project's benches. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -77,10 +72,12 @@ It also needs xschem, ngspice with its XSPICE code models and the Icarus plug-in
 | spice/ | the hand-written top level `huarail` |
 | bench/ | ngspice decks, the whole-circuit fixture, and the measurement and plot scripts |
 | layout/ | the Magic Tcl script of the drawn core (level shifter and driver) and its picture script |
+| model/ | the Python model of the pump, detector, rail and sequencer, and its fit to block runs |
+| flow/ | the sequencer through the kit's OpenROAD flow |
 | rtl/ | the sequencer and its clock gate |
 | tb/ | directed Icarus cases of the sequencer, and its cocotb bench around the loop model (tb/cocotb/) |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |
 | tests/ | tests of the measurement code, the model, the sequencer cases and the bench's rules; planted faults in tests/faults/ |
 
 Built files go under `build/`, which is never committed.
