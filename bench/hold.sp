@@ -7,7 +7,7 @@
 .param tclk=50n nclk=1e6 trelease=1u tstop={iload < 0.5u ? 86u : 34u}
 vpd pd_src 0 pwl(0 0 200n {vdd} {trelease} {vdd} {trelease+1n} 0)
 
-.tran 1n {tstop} uic
+.tran 1n {tstop} 0 20n uic
 
 .control
 save pd vpp ready xdut.vpp_ok vdd#branch vddseq#branch

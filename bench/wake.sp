@@ -6,7 +6,7 @@
 .param tclk=50n nclk=1e6 trelease=1u tstop=14u
 vpd pd_src 0 pwl(0 0 200n {vdd} {trelease} {vdd} {trelease+1n} 0)
 
-.tran 1n {tstop} uic
+.tran 1n {tstop} 0 20n uic
 
 .control
 save pd gate vpp ready timeout xdut.vpp_ok xdut.gate_en xdut.assist xdut.ph1a xdut.ph1b xdut.ph1h

@@ -147,7 +147,7 @@ Results
 
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). "Schematic" figures come from transistor runs of the leaf schematics, with the sequencer's RTL in Icarus behind kit buffer cells. "Extraction" figures come from the drawn shifter and driver with their extracted wiring. Each figure can be rerun alone with ``signoff sim signoff/huarail.toml BENCH --corner CORNER``. The runs are:
 
-- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 0e5b12c. Its hold and wake decks had a 20 ns largest step, which the project has since set back to 1 ns (design notes, Solver settings). In that run the hold at fast_hot with 100 nA timed out, and 6 of the 30 hold runs with mismatch stopped in the solver, so those figures are open and the mismatch statistics cover only the runs that finished.
+- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 0e5b12c. Its hold and wake decks had the 20 ns largest step that they have now (design notes, Solver settings), and its hold runs at 100 nA ended at 80 us instead of 86 us. In that run the hold at fast_hot with 100 nA timed out, and 6 of the 30 hold runs with mismatch stopped in the solver, so those figures are open and the mismatch statistics cover only the runs that finished.
 - B: ``signoff run signoff/core.toml`` of the same CI run.
 - C: *model at slow_cold*, ``signoff sim signoff/huarail.toml model --corner slow_cold`` on commit 5375147.
 - D: *reset*, ``signoff sim signoff/huarail.toml reset`` on commit 6a79065.

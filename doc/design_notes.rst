@@ -269,9 +269,9 @@ Further trials, each a 12 us scratch run of the hold at typical with 1 uA (wake 
      - 100 s
      - stopped at 5.31 us on the same ``isolbox``
 
-A 20 ns largest step in the hold and wake decks then ran the nominal hold runs through, but in a whole CI run 3 of the first 4 typical samples with mismatch stopped at 3.78 us, at the first rising vpp_ok. ngspice scales its smallest step with the largest one, so the longer step gives up sooner. The same deck of the first sample ran through when rerun alone with one thread, so a stop also depends on the order in which the device models are evaluated. A hold deck that starts with VPP charged to 2.45 V, which skips most of RAMP, stopped at 27.7 us of the typical run with 1 uA. None of these is kept.
+A 20 ns largest step in the hold and wake decks ran the nominal hold runs through, but in a whole CI run 6 of the 30 hold runs with mismatch stopped, 3 of them the first typical samples at 3.78 us, at the first rising vpp_ok (CI run of commit 0e5b12c). ngspice scales its smallest step with the largest one, so the longer step gives up sooner. The same deck of the first sample ran through when rerun alone with one thread, so a stop also depends on the order in which the device models are evaluated. Back at the 1 ns largest step, the next CI run stopped in the nominal hold at typical with 100 nA, at 4.53 us on the same ``isolbox``, as it had before the Schmitt trigger. The 20 ns step is kept, because with it every nominal hold run that finished in time gave its figures, and the mismatch rows stay open with either step. A hold deck that starts with VPP charged to 2.45 V, which skips most of RAMP, stopped at 27.7 us of the typical run with 1 uA, and is not kept.
 
-In quiet hold with the pump gated, each clock cycle takes about 130 time points: about 40 from the 1 ns largest step, and about 45 at each clock edge, where the kit buffer and the clock buffer's input switch in tens of picoseconds. Each point costs about 4.2 Newton iterations, almost all of it in evaluating the PSP models, and replacing the sequencer's co-simulation by fixed levels changed nothing.
+In quiet hold with the pump gated, each clock cycle takes about 130 time points: about 40 from a 1 ns largest step, and about 45 at each clock edge, where the kit buffer and the clock buffer's input switch in tens of picoseconds. Each point costs about 4.2 Newton iterations, almost all of it in evaluating the PSP models, and replacing the sequencer's co-simulation by fixed levels changed nothing.
 
 We also tried a smooth clock source without breakpoints (a sine, and a tanh of a sine, into the kit buffer), which stopped during the supply ramp. The run time of the first cut therefore stands, and the two-core CI time stays open.
 

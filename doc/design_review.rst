@@ -117,7 +117,7 @@ The first cut was read as a design review reads it: its netlists, its benches an
    * - RV1
      - The whole spec check took 2514 s on eight cores, about 335 CPU minutes, two thirds of it in the 30 hold runs with mismatch. A two-core machine would miss the CI limit.
      - high
-     - Not fixed. Looser truncation tolerances (trtol and xtrtol of 70, then 40), a charge tolerance of 0.1 pC, a 20 ns largest step and a hold run that starts with VPP charged each cut the time points by 15 to 40%, and each made the solver stops of RV2 more frequent (``doc/design_notes.rst``, Solver settings). The decks keep reltol 1e-4, xtrtol 7 and a 1 ns largest step.
+     - Not fixed. Looser truncation tolerances (trtol and xtrtol of 70, then 40), a charge tolerance of 0.1 pC, a 20 ns largest step and a hold run that starts with VPP charged each cut the time points by 15 to 40%, and each except the longer step made the solver stops of RV2 more frequent (``doc/design_notes.rst``, Solver settings). The decks keep reltol 1e-4 and xtrtol 7, and the hold and wake decks take the 20 ns largest step.
      - Clean-clone ``.ci/run`` under ``taskset -c 0,1``, open (``ci_two_cores`` in ``signoff/pending``).
      - no
    * - RV2

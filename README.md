@@ -16,7 +16,7 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ## Results
 
-The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 0e5b12c (run A of the datasheet), whose hold and wake decks had a 20 ns largest step, since set back to 1 ns. The extracted shifter's figures come from `signoff run signoff/core.toml` of the same CI run (run B), and the model's from *model at slow_cold* on commit 5375147 (run C). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 0e5b12c (run A of the datasheet). Its hold and wake decks have a 20 ns largest step, as now. The extracted shifter's figures come from `signoff run signoff/core.toml` of the same CI run (run B), and the model's from *model at slow_cold* on commit 5375147 (run C). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
