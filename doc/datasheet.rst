@@ -370,7 +370,7 @@ Every open item stands in ``signoff/pending``, and the failures met on the way a
 - **Dead reference.** With VREF held at VDD the pump runs unregulated until TIMEOUT. VPP peaks at 3.72 V and stays above the 3.3 V rating of the hv devices for 28.6 us at fast_hot, while GATE stays at 0 V (review RV5).
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
 - **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. The wake time meets its 5 us goal at every corner.
-- **Not built yet.** The sequencer's own ON and OFF currents from its synthesised netlist (the hold and power-down figures count only its kit output cells), the whole-circuit re-wake after a cancelled RAMP, and the block benches at the crossings of the ranges.
+- **Not built yet.** The picture of the model's wake time against the transistors over load and clock, the sequencer's own ON and OFF currents from its synthesised netlist (the hold and power-down figures count only its kit output cells), the whole-circuit re-wake after a cancelled RAMP, and the block benches at the crossings of the ranges.
 - **CI time.** The whole CI run takes about 409 CPU minutes, so a two-core machine needs about 205 minutes against the 100 minute aim (review RV1).
 
 Plots
@@ -387,10 +387,6 @@ Plots
 .. figure:: shifter_edges.png
 
    Level shifter and driver edges at slow_cold, VDD 1.08 V, VPP 2.7 V, on the extracted core (``make shifter-plot``).
-
-.. figure:: model_wake.png
-
-   Wake time of the model against the transistors over load and clock at typical (``make model-plots``).
 
 .. figure:: shifter_layout.png
 

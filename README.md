@@ -54,9 +54,9 @@ The layout of the core and its picture `doc/shifter_layout.png`:
 
     make layout layout-png
 
-The other pictures of the datasheet (`doc/hold_typical.png`, `doc/shifter_edges.png`, `doc/model_wake.png`):
+The other pictures of the datasheet (`doc/hold_typical.png`, `doc/shifter_edges.png`):
 
-    make hold-plot shifter-plot model-plots
+    make hold-plot shifter-plot
 
 ## Tools
 
