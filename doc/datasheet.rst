@@ -147,11 +147,10 @@ Results
 
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). "Schematic" figures come from transistor runs of the leaf schematics, with the sequencer's RTL in Icarus behind kit buffer cells. "Extraction" figures come from the drawn shifter and driver with their extracted wiring. Each figure can be rerun alone with ``signoff sim signoff/huarail.toml BENCH --corner CORNER``. The runs are:
 
-- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 0e5b12c. Its hold and wake decks had the 20 ns largest step that they have now (design notes, Solver settings), and its hold runs at 100 nA ended at 80 us instead of 86 us. In that run the hold at fast_hot with 100 nA timed out, and 6 of the 30 hold runs with mismatch stopped in the solver, so those figures are open and the mismatch statistics cover only the runs that finished.
+- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 0e5b12c. Its hold and wake decks had the 20 ns largest step that they have now (design notes, Solver settings), and its hold runs at 100 nA ended at 80 us instead of 86 us. In that run the hold at fast_hot with 100 nA timed out at 30 minutes, and 6 of the 30 hold runs with mismatch stopped in the solver, so those figures are open and the mismatch statistics cover only the runs that finished.
 - B: ``signoff run signoff/core.toml`` of the same CI run.
-- C: *model at slow_cold*, ``signoff sim signoff/huarail.toml model --corner slow_cold`` on commit 5375147.
-- D: *reset*, ``signoff sim signoff/huarail.toml reset`` on commit 6a79065.
-- E: *flow*, ``signoff sim signoff/huarail.toml flow`` on commit 6a79065.
+- C: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit e104f2e, with the same decks. Its other figures equal those of run A, but its hold runs at 100 nA stopped at a 20 minute time-out set in the configuration, which is now 60 minutes.
+- D: *hold at fast_hot* with 100 nA, ``signoff sim signoff/huarail.toml hold --corner fast_hot --at iload=100n --samples 0`` on commit bb53131.
 
 .. list-table::
    :header-rows: 1
@@ -196,16 +195,16 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C)
      - at least 2.3
      - 2.427 / 2.415
      - 2.428 / 2.413
-     - open / 2.412
+     - 2.423 / 2.412
      - schematic
-     - A
+     - A, D
    * - Highest VPP in hold, 100 nA / 1 uA (V)
      - at most 2.7
      - 2.555 / 2.548
      - 2.526 / 2.519
-     - open / 2.581
+     - 2.592 / 2.581
      - schematic
-     - A
+     - A, D
    * - VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma (V)
      - 2.3 to 2.7
      - 2.380, 2.585 (7 runs)
@@ -327,39 +326,39 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C)
      - A
    * - Model wake time against the transistors (%)
      - at most 15
-     - 
-     - 2.3
-     - 
+     - 1.55
+     - 3.61
+     - 2.03
      - model
      - C
    * - Sequencer bench, failed checks and listed misses
      - 0 failed
      - 0, 1
-     - 
-     - 
+     -
+     -
      - RTL
-     - A
+     - C
    * - Outputs unknown after reset
      - 0
      - 0
-     - 
-     - 
+     -
+     -
      - RTL
-     - D
+     - C
    * - Sequencer setup and hold slack, slow and fast corners, 5% derate (ns)
      - at least 0
      - 22.06, 0.103
-     - 
-     - 
+     -
+     -
      - flow
-     - E
+     - C
    * - Violations after detailed routing
      - 0
      - 0
-     - 
-     - 
+     -
+     -
      - flow
-     - E
+     - C
 
 Open items
 ----------
@@ -371,7 +370,7 @@ Every open item stands in ``signoff/pending``, and the failures met on the way a
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
 - **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. The wake time meets its 5 us goal at every corner.
 - **Not built yet.** The picture of the model's wake time against the transistors over load and clock, the sequencer's own ON and OFF currents from its synthesised netlist (the hold and power-down figures count only its kit output cells), the whole-circuit re-wake after a cancelled RAMP, and the block benches at the crossings of the ranges.
-- **CI time.** The whole CI run takes about 409 CPU minutes, so a two-core machine needs about 205 minutes against the 100 minute aim (review RV1).
+- **CI time.** The whole CI run takes about 409 CPU minutes (61 minutes on eight cores in run C), so a two-core machine needs about 205 minutes against the 100 minute aim (review RV1).
 
 Plots
 -----

@@ -328,4 +328,8 @@ Each bench runs single-threaded. The times below are the wall times of ``signoff
      - 6 us
      - 1 s
 
+- **Hold time-out.** The hold bench's ``minutes`` was first set to 20, meant as a longer limit, but it replaces signoff's 30 minute default. The three runs at 100 nA, which take 21 to 25 CPU minutes alone (*hold at fast_hot* with 100 nA, 1235 s), stopped at the limit in the CI run of commit e104f2e on a loaded machine. The limit is 60 minutes.
+
+The whole CI runs of commits 0e5b12c and e104f2e took 409 CPU minutes each, 77 and 61 minutes on eight cores.
+
 The whole circuit costs about 11 to 17 s of CPU for each simulated microsecond, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping. The mismatch rows run the 1 uA hold 30 times, and the whole ``signoff run`` of CI took 2561 s for its spec check on eight cores. That is over the 30 minutes that CI aims at, and a two-core machine would need about four times as long.

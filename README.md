@@ -16,21 +16,21 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ## Results
 
-The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 0e5b12c (run A of the datasheet). Its hold and wake decks have a 20 ns largest step, as now. The extracted shifter's figures come from `signoff run signoff/core.toml` of the same CI run (run B), and the model's from *model at slow_cold* on commit 5375147 (run C). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 0e5b12c (run A of the datasheet). Its hold and wake decks have a 20 ns largest step, as now. The extracted shifter's figures come from `signoff run signoff/core.toml` of the same CI run (run B), and the model's from the whole `signoff run` of a later clean-clone CI run of commit e104f2e (run C). The hold at fast_hot with 100 nA comes from *hold at fast_hot* on commit bb53131 (run D). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Wake time, PD release to GATE at 90% (us) | at most 10 (stretch 5) | 2.92 | 4.02 | 2.76 | A |
 | READY after PD release (us) | at most 10 (stretch 5) | 4.85 | 6.60 | 3.90 | A |
-| Lowest VPP in hold, 100 nA / 1 uA (V) | at least 2.3 | 2.427 / 2.415 | 2.428 / 2.413 | open / 2.412 | A |
-| Highest VPP in hold, 100 nA / 1 uA (V) | at most 2.7 | 2.555 / 2.548 | 2.526 / 2.519 | open / 2.581 | A |
+| Lowest VPP in hold, 100 nA / 1 uA (V) | at least 2.3 | 2.427 / 2.415 | 2.428 / 2.413 | 2.423 / 2.412 | A, D |
+| Highest VPP in hold, 100 nA / 1 uA (V) | at most 2.7 | 2.555 / 2.548 | 2.526 / 2.519 | 2.592 / 2.581 | A, D |
 | Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 2.07 | | | A |
 | Power-down current of the analog blocks (nA) | at most 200 | | | 28.9 | A |
 | Shifter delay, VDD 1.08 V, VPP 2.7 V, extracted (ns) | at most 5 | | 1.11 | | B |
 | Shifter VPP charge per full cycle, extracted (pC) | at most 0.5 | 0.085 | 0.131 | 0.094 | B |
-| Model wake time against the transistors (%) | at most 15 | | 2.3 | | C |
+| Model wake time against the transistors (%) | at most 15 | 1.55 | 3.61 | 2.03 | C |
 
-The hold at fast_hot with 100 nA timed out in run A, and 6 of the 30 hold runs with mismatch stopped in the solver, so those rows are open. The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+In runs A and C, 6 of the 30 hold runs with mismatch stopped in the solver, so those rows are open. The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ![Wake at typical](doc/wake_typical.png)
 
