@@ -130,7 +130,7 @@ Sequencer and top level
   The overshoot after the recovery is 0.05 to 0.10 V above the upper threshold, largest at fast_hot, and it ends before READY. From READY to the end of the run VPP stays between 2.418 V and 2.560 V at the three corners. The RAMP peak is unchanged, because RAMP runs the same 3.5 pF of flying capacitance. READY at slow_cold still misses the 5 us stretch goal. About 0.4 us of it is spent after the share with VPP at 2.23 V and the pump still gated, until the comparator's slow falling edge arrives.
 - **READY in a dip after the first recovery.** With assist ending at the first rising vpp_ok in CONNECT, the gate was still charging from VPP through the driver, so VPP fell back under the lower threshold while only the hold unit pumped. READY then rose with VPP at 2.275 V at slow_cold with 100 nA and 2.263 V with 1 uA, and at 2.30 V in two typical samples with mismatch (hold runs of a clean-clone CI run on eight cores, stopped before its end). assist now stays high through all of CONNECT. It is gated by vpp_ok in the clock buffer like the other units, so it only adds strength to the regulated bursts until READY.
 - **READY on a stale vpp_ok after the share.** With assist through all of CONNECT, the hold runs at slow_cold still ended CONNECT with VPP at 2.245 V and read a lowest hold VPP of 2.263 V with 1 uA. The charge share takes VPP from 2.57 V to 2.245 V within a few cycles, but the comparator's output falls about 0.8 us later, because DECIDE falls on its 25 nA sink. CONNECT counted its 8 cycles of vpp_ok high on that stale level, so READY rose while the pump was still gated, and the hold unit alone then recovered VPP at about 60 mV/us. CONNECT now lasts at least 32 cycles (1.6 us), longer than the comparator's fall, so the cycles of vpp_ok high that release READY come after the assist unit has recovered the rail. A directed case with a late comparator fall covers it (``tb/sequencer_cases.sv``). READY now comes 6.60 us after release at slow_cold, against the 10 us limit, with the wake time unchanged at 4.02 us (*wake at slow_cold*).
-- **Hold run one cycle short at slow_cold.** With the longer CONNECT, READY in the hold run at slow_cold with 100 nA came at 7.45 us, and the bursts after it started at 35.89 us and 58.34 us. The next would start at about 80.8 us, after the 80 us end of the run, so the run held one whole cycle and no hold current (CI run of commit 0e5b12c). At typical the third burst start was at 75.23 us. The 100 nA runs now end at 86 us.
+- **Hold run one cycle short at slow_cold.** With the longer CONNECT, READY in the hold run at slow_cold with 100 nA came at 7.45 us, and the bursts after it started at 35.89 us and 58.34 us. The next would start at about 80.8 us, after the 80 us end of the run, so the run held one whole cycle and no hold current (CI run of commit 0e5b12c). At typical the third burst start was at 75.23 us. The 100 nA runs now end at 86 us, and hold two whole cycles at every corner (*hold* with 100 nA at the three corners on commit bb53131: VPP 2.427 to 2.555 V and 2.07 uA at typical, 2.428 to 2.526 V and 1.86 uA at slow_cold, 2.423 to 2.592 V and 3.26 uA at fast_hot).
 - **A one-cycle PD in ON was lost.** The cocotb bench around the model found that the clock gate compared raw PD with the last synchroniser stage only. A PD pulse of one cycle left its level in the first stage, the clock stopped, and READY stayed high. The pulse was also missed in OFF. The gate now stops the clock only when raw PD agrees with both stages. The previous RTL fails the bench's clock-running rule, READY falling within 4 cycles of PD, and the pulse-in-ON case (*sequencer*).
 - **Bench slips in the first cocotb cases.** In the first PD-pulse loop READY was still high after a pulse in ON, so the next pulse started at once and the 1-cycle and 2-cycle pulses merged. Pulses are now watched through the 4 cycles in which READY must fall, and kept apart. A rule that read PD two samples back failed a wake after a stopped clock, because a stopped clock leaves an older level in the synchroniser. The rules now follow the synchroniser stage by stage.
 - **Assist drivers.** The assist pair takes the latched phases p1 and p2, so the clock buffer's enable rule (pump_en and not vpp_ok, sampled while CLK is low) gates it as it gates the others, and an asynchronous vpp_ok never cuts an assist phase. assist itself changes only just after a rising CLK edge, while p2 falls and before p1 can rise behind the dead time, so it cuts no phase either. The first gate of both the boost and the assist pair is 0.5 um wide. p1 and p2 then carry the same gate load as in the first cut, so the hold unit's edges and the idle latch cost do not move. The boost pair is scaled to its two units (final stage 28 um and 14 um), and the assist pair to one (14 um and 7 um), so the switched rail sees the same edge current as before. Both sit behind the sleep switch, and MZ5 and MZ6 hold PH1A and PH2A low in power-down. One timing exception remains. At typical the sequencer's assist edge reaches the clock buffer 1.46 ns after CLK crosses mid-rail, which is also when p1 rises in continuous pumping, so a falling assist can shorten one PH1A pulse. This happens only when PD or TIMEOUT ends a wake in RAMP or CONNECT while vpp_ok is low. The normal fall of assist comes two cycles after vpp_ok rose, when the latch has already stopped both phases. The boost pair of the first cut has the same race. A latch on ASSIST and BOOST, transparent while CLK is low, would close it, but its clock load would run in hold at about 24 nA per fF. In a scratch deck with the first-cut clock buffer beside the new one, each with its own doubler loads, the VDD current was 28.908 uA against 28.908 uA with the hold unit pumping and 224.7 nA against 224.7 nA with the pump gated (typical), and 11.14 nA against 10.90 nA in power-down (fast_hot). In the whole circuit the analog power-down current reads 26.5 nA (*powerdown at fast_hot*, 25.6 nA in the first cut), and the sequencer's buffers 63.3 nA against 57.4 nA, the difference being the leakage of the added assist buffer.
