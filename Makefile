@@ -6,9 +6,9 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 PIP_STAMP := build/pip.stamp
 
-.PHONY: all netlists rtl layout layout-png test wake hold-plot shifter-plot sequencer-bench model-plots clean
+.PHONY: all netlists rtl psp103 layout layout-png test wake hold-plot shifter-plot sequencer-bench model-plots clean
 
-all: netlists rtl layout
+all: netlists rtl psp103 layout
 
 netlists: $(NETLISTS)
 
@@ -23,8 +23,23 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer -o $@ $^
 
-# Drawn core: Magic writes the GDS of shifter and driver
 export PDK_ROOT ?= /opt/pdk
+
+# PSP103 with voltage limiting, built from the kit's source and the project's patch
+PSP103_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
+
+psp103: build/psp103/psp103.osdi
+
+build/psp103/psp103.osdi: spice/psp103_limiting.patch
+	rm -rf build/psp103/psp103
+	mkdir -p build/psp103/psp103
+	cp $(PSP103_SOURCE)/*.va $(PSP103_SOURCE)/*.include build/psp103/psp103/
+	chmod -R u+w build/psp103/psp103
+	patch -s -d build/psp103 -p0 < $<
+	cd build/psp103/psp103 && openvaf-r -D__NGSPICE__ --target_cpu generic -o ../psp103.osdi psp103.va > ../openvaf.log 2>&1 \
+		|| { tail -20 ../openvaf.log; exit 1; }
+
+# Drawn core: Magic writes the GDS of shifter and driver
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/shifter.gds build/layout/driver.gds
 
@@ -57,7 +72,7 @@ wake: all $(PIP_STAMP)
 # Hold at typical with 100 nA and its picture (doc/hold_typical.png is made here)
 hold-plot: all $(PIP_STAMP)
 	signoff sim signoff/huarail.toml hold --corner typical --at iload=100n --samples 0
-	python3 bench/plot_hold.py build/signoff/huarail.sim.hold/spec/hold/typical_iload_100n/hold.txt doc/hold_typical.png
+	python3 bench/plot_hold.py build/signoff/huarail.sim.hold/spec/hold/typical_iload_100n/hold/hold.txt doc/hold_typical.png
 
 # Shifter and driver edges at slow_cold (doc/shifter_edges.png is made here)
 shifter-plot: all $(PIP_STAMP)

@@ -88,10 +88,11 @@ def wake(time, waves, vdd):
 
 def hold(time, waves, vdd):
     """VPP window and VDD current over whole hold cycles. A cycle runs from one burst start to the next."""
-    ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", time[0], "READY")
+    release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
+    ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", release, "READY")
     starts = crossings(time, waves["vpp_ok"], vdd / 2, "fall")
     starts = starts[starts > ready_up][:3]
-    figures = {"hold_cycles": max(len(starts) - 1, 0)}
+    figures = {"hold_cycles": max(len(starts) - 1, 0), "ready_time_us": (ready_up - release) * 1e6}
     window = time >= ready_up
     figures["vpp_min_v"] = waves["vpp"][window].min()
     figures["vpp_max_v"] = waves["vpp"][window].max()
@@ -164,7 +165,7 @@ def vref_high(time, waves, vdd, limit=3.3):
 
 BENCHES = {
     "wake": (wake, ["pd", "gate", "vpp", "ready"]),
-    "hold": (hold, ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
+    "hold": (hold, ["pd", "ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
     "powerdown": (powerdown, ["pd", "ready", "vpp", "tap", "i(vdd)", "i(vddseq)"]),
     "vref_high": (vref_high, ["pd", "timeout", "vpp", "gate"]),
 }

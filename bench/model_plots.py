@@ -113,7 +113,7 @@ def bench_hold(folder, load):
     if stop:
         return None, f"the run stopped with 'timestep too small' at {float(stop.group(1)) * 1e6:.3f} us"
     try:
-        time, waves = measure.read_waveforms(runs[0] / "hold.txt", ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"])
+        time, waves = measure.read_waveforms(runs[0] / "hold" / "hold.txt", ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"])
         figures = measure.hold(time, waves, deck_params((runs[0] / "run.sp").read_text(), ["vdd"])["vdd"])
     except measure.MeasureError as error:
         return None, str(error)

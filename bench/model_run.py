@@ -2,8 +2,6 @@ import argparse
 import dataclasses
 import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,79 +12,10 @@ sys.path.insert(0, str(ROOT / "bench"))
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
+from decks import RunError, logged, simulate  # noqa: E402
 from model import detector, fit, pump  # noqa: E402
 from model.loop import LoopParameters  # noqa: E402
 from model.wake import simulate_wake, wake_time  # noqa: E402
-
-
-class RunError(Exception):
-    pass
-
-
-# DECKS
-
-def inline(path, seen=()):
-    """Text of a deck with every .include $ROOT/... replaced by the file, and $ROOT by the project."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
-        if match:
-            included = ROOT / match.group(1)
-            if included in seen:
-                raise RunError(f"{included} includes itself")
-            lines.extend(inline(included, seen + (included,)).splitlines())
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
-
-
-def compose(deck, header, netlist, vdd, params):
-    """A run deck: the bench's title, the corner's header and cells, its body, and the corner's vdd last."""
-    text = inline(ROOT / deck)
-    title, _, body = text.partition("\n")
-    body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE | re.IGNORECASE)
-    settings = " ".join(f"{name}={value}" for name, value in params.items())
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        body.rstrip(),
-        f".param vdd={vdd}" + (f" {settings}" if settings else ""),
-        ".end",
-        "",
-    ])
-
-
-def simulate(name, deck, environment, params=None):
-    """Runs one deck in its own folder and returns the folder, the log and the CPU seconds."""
-    folder = Path(environment["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(compose(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                           environment["SIGNOFF_VDD"], params or {}))
-    start = os.times()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    end = os.times()
-    seconds = (end.children_user + end.children_system) - (start.children_user + start.children_system)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise RunError(f"{name}: ngspice exited with {result.returncode} (see {folder / 'run.log'})")
-    for pattern in ("timestep too small", r"^\s*error", "simulation(s)? aborted", "no such vector", "failed"):
-        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if found:
-            raise RunError(f"{name}: '{found.group(0).strip()}' in {folder / 'run.log'}")
-    return folder, text, seconds
-
-
-def logged(text, name):
-    """Value of a 'name = number' line that ngspice printed."""
-    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
-    if not match:
-        raise RunError(f"no value of {name} in the log")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise RunError(f"{name} is not a number: {match.group(1)}") from None
 
 
 def flats(points, shortest=0.5e-6):

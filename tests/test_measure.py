@@ -71,6 +71,7 @@ def test_wake_without_gate_fails():
 
 def hold_waves(burst_starts, current_before, current_after, change_at):
     time = np.linspace(0, 80e-6, 80001)
+    pd = step(time, 1e-6, VDD, 0)
     ready = step(time, 5e-6, 0, VDD)
     vpp_ok = np.full_like(time, VDD)
     for start in burst_starts:
@@ -79,7 +80,8 @@ def hold_waves(burst_starts, current_before, current_after, change_at):
     vpp[time < 5e-6] = 2.9
     vpp[(time > 30e-6) & (time < 30.01e-6)] = 2.31
     supply = np.where(time < change_at, current_before, current_after)
-    return time, {"ready": ready, "vpp_ok": vpp_ok, "vpp": vpp, "i(vdd)": -0.75 * supply, "i(vddseq)": -0.25 * supply}
+    return time, {"pd": pd, "ready": ready, "vpp_ok": vpp_ok, "vpp": vpp,
+                  "i(vdd)": -0.75 * supply, "i(vddseq)": -0.25 * supply}
 
 
 def test_hold_averages_between_first_and_third_burst():
@@ -89,6 +91,7 @@ def test_hold_averages_between_first_and_third_burst():
     assert figures["ivdd_hold_ua"] == pytest.approx((2 * 20 + 4 * 20) / 40, rel=2e-3)
     assert figures["vpp_min_v"] == pytest.approx(2.31)
     assert figures["vpp_max_v"] == pytest.approx(2.47, abs=1e-3)
+    assert figures["ready_time_us"] == pytest.approx(4.0, abs=0.01)
 
 
 def test_hold_current_in_both_orders():

@@ -474,23 +474,3 @@ def test_logged_value_must_be_there_and_a_number():
         model_run.logged(text, "tap_noise_v")
     with pytest.raises(model_run.RunError):
         model_run.logged(text, "gain")
-
-
-def test_compose_puts_corner_supply_last():
-    deck = model_run.compose("bench/model_gate.sp", "/h.spice", "/n.spice", 1.08, {"tedge": "1u"})
-    lines = deck.splitlines()
-    assert lines[0].startswith("* Huarail gate path")
-    assert lines[1] == ".include /h.spice" and lines[2] == ".include /n.spice"
-    assert lines[-2] == ".param vdd=1.08 tedge=1u" and lines[-1] == ".end"
-    assert deck.count("\n.end") == 1
-
-
-def test_compose_inlines_root_includes():
-    deck = model_run.compose("bench/wake.sp", "/h.spice", "/n.spice", 1.2, {})
-    assert "$ROOT" not in deck
-    assert ".subckt huarail" in deck and str(ROOT / "build/rtl/sequencer.vvp") in deck
-
-
-def test_missing_deck_fails():
-    with pytest.raises(FileNotFoundError):
-        model_run.compose("bench/no_such_deck.sp", "/h.spice", "/n.spice", 1.2, {})

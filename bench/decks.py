@@ -1,0 +1,111 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITED_PSP103 = ROOT / "build/psp103/psp103.osdi"
+
+
+class RunError(Exception):
+    pass
+
+
+# DECKS
+
+def inline(path, seen=()):
+    """Text of a deck with every .include $ROOT/... replaced by the file, and $ROOT by the project."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+        if match:
+            included = ROOT / match.group(1)
+            if included in seen:
+                raise RunError(f"{included} includes itself")
+            lines.extend(inline(included, seen + (included,)).splitlines())
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def compose(deck, header, netlist, vdd, params):
+    """A run deck: the bench's title, the corner's header and cells, its body, and the corner's vdd last."""
+    text = inline(ROOT / deck)
+    title, _, body = text.partition("\n")
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE | re.IGNORECASE)
+    settings = " ".join(f"{name}={value}" for name, value in params.items())
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        body.rstrip(),
+        f".param vdd={vdd}" + (f" {settings}" if settings else ""),
+        ".end",
+        "",
+    ])
+
+
+def header_params(header):
+    """Parameters that the corner's header sets, in order, so a composed deck can set them again last."""
+    params = {}
+    for line in Path(header).read_text().splitlines():
+        if re.match(r"\.param\s", line, re.IGNORECASE):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+                params[name.lower()] = value
+    return params
+
+
+# INIT WITH THE LIMITED PSP103
+
+def limited_init(signoff_init):
+    """signoff's start-up lines with the kit's PSP103 replaced by the build with voltage limiting."""
+    if not LIMITED_PSP103.is_file():
+        raise RunError(f"no {LIMITED_PSP103}; make psp103 builds it")
+    lines = Path(signoff_init).read_text().splitlines()
+    kit = [index for index, line in enumerate(lines) if re.match(r"osdi\s+\S*/psp103\.osdi\s*$", line)]
+    if len(kit) != 1:
+        raise RunError(f"{signoff_init} loads the kit's psp103.osdi {len(kit)} times, not once")
+    lines[kit[0]] = f"osdi {LIMITED_PSP103}"
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def simulate(name, deck, environment, params=None, init=None):
+    """Runs one deck in its own folder and returns the folder, the log and the CPU seconds.
+
+    With init, ngspice starts from that text in place of signoff's start-up file.
+    """
+    folder = Path(environment["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(compose(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                           environment["SIGNOFF_VDD"], params or {}))
+    child = dict(os.environ)
+    if init is not None:
+        (folder / ".spiceinit").write_text(init)
+        child["SPICE_USERINIT_DIR"] = str(folder)
+    start = os.times()
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=child)
+    end = os.times()
+    seconds = (end.children_user + end.children_system) - (start.children_user + start.children_system)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise RunError(f"{name}: ngspice exited with {result.returncode} (see {folder / 'run.log'})")
+    for pattern in ("timestep too small", r"^\s*error", "simulation(s)? aborted", "no such vector", "failed"):
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise RunError(f"{name}: '{found.group(0).strip()}' in {folder / 'run.log'}")
+    return folder, text, seconds
+
+
+def logged(text, name):
+    """Value of a 'name = number' line that ngspice printed."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise RunError(f"no value of {name} in the log")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise RunError(f"{name} is not a number: {match.group(1)}") from None
