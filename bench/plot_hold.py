@@ -20,7 +20,7 @@ def main(argv=None):
     parser.add_argument("--title", default="Hold at typical (tt, 1.2 V, 27 C), 100 nA on VPP")
     args = parser.parse_args(argv)
 
-    time, waves = read_waveforms(args.waveforms, ["ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"])
+    time, waves = read_waveforms(args.waveforms, ["pd", "ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"])
     figures = hold(time, waves, args.vdd)
     supply = -(waves["i(vdd)"] + waves["i(vddseq)"])
     edges = np.arange(time[0], time[-1], 1e-6)

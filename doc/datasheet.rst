@@ -140,17 +140,19 @@ Operating conditions
      - 10 pF
      - every whole-circuit bench
 
-The detector thresholds follow VREF at about 4.04 times (falling) and 4.14 times (rising). At VREF 0.57 V the falling threshold is 2.298 V, under the 2.3 V limit before any undershoot, and at 0.63 V the rising threshold is 2.609 V, which leaves only 91 mV for the overshoot of a burst (*comparator at typical*). The hold runs at 0.6 V overshoot the rising threshold by up to 106 mV and undershoot the falling one by up to 6 mV. The VREF range above keeps both ends of the hold window inside 2.3 to 2.7 V with about 10 mV of margin, scaled linearly from those runs. A reference under the range gives READY with VPP under its window, because the sequencer only sees vpp_ok (review RV6). A reference held at VDD never trips the detector, and the pump runs unregulated until TIMEOUT (review RV5).
+The detector thresholds follow VREF at about 4.04 times (falling) and 4.14 times (rising). At VREF 0.57 V the falling threshold is 2.298 V, under the 2.3 V limit before any undershoot, and at 0.63 V the rising threshold is 2.609 V, which leaves only 91 mV for the overshoot of a burst (*comparator at typical*). The nominal hold runs of run A at 0.6 V overshoot the rising threshold by up to 104 mV and undershoot the falling one by up to 8 mV. The VREF range above keeps both ends of the nominal hold window inside 2.3 to 2.7 V with about 24 mV of margin, scaled linearly from those runs. Under mismatch the margin is smaller: at 0.6 V the mean plus 3 sigma of VPP's peak reaches 2.623 V at fast_hot, and the ends of the VREF range were not run with mismatch. A reference under the range gives READY with VPP under its window, because the sequencer only sees vpp_ok (review RV6). A reference held at VDD never trips the detector, and the pump runs unregulated until TIMEOUT (review RV5).
 
 Results
 -------
 
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). "Schematic" figures come from transistor runs of the leaf schematics, with the sequencer's RTL in Icarus behind kit buffer cells. "Extraction" figures come from the drawn shifter and driver with their extracted wiring. Each figure can be rerun alone with ``signoff sim signoff/huarail.toml BENCH --corner CORNER``. The runs are:
 
-- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 0e5b12c. Its hold and wake decks had the 20 ns largest step that they have now (design notes, Solver settings), and its hold runs at 100 nA ended at 80 us instead of 86 us. In that run the hold at fast_hot with 100 nA timed out at 30 minutes, and 6 of the 30 hold runs with mismatch stopped in the solver, so those figures are open and the mismatch statistics cover only the runs that finished.
+- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 6b55b44. All 36 hold runs ran through, 30 of them with mismatch.
 - B: ``signoff run signoff/core.toml`` of the same CI run.
-- C: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit e104f2e, with the same decks. Its other figures equal those of run A, but its hold runs at 100 nA stopped at a 20 minute time-out set in the configuration, which is now 60 minutes.
-- D: *hold at fast_hot* with 100 nA, ``signoff sim signoff/huarail.toml hold --corner fast_hot --at iload=100n --samples 0`` on commit bb53131.
+- C: the six nominal hold runs with the kit's PSP103, run as a plain deck on commit 6b55b44 beside run A's (design notes, Solver stops).
+- D: the nominal hold at typical with 1 uA on VPP and reltol 1e-5, ``signoff sim`` on commit 6b55b44 with a scratch configuration equal to ``signoff/huarail.toml`` but for the tolerance.
+
+The hold figures come from PSP103 rebuilt by make from the kit's source with voltage limiting, because with the kit's build a wild Newton iterate ends some hold runs in a NaN (design notes, Solver stops). The limiting changes only the solver's iterates. On the six nominal hold runs the two builds give READY within 10 ps, VPP's extremes within 0.14 mV and the hold current within 0.01% (runs A and C), except at fast_hot with 100 nA, where a flip of the clock buffer's gating flip-flop that the limited build's solution makes with no input to flip it adds one pump pulse and 1.0% to the hold current. Every other figure comes from the kit's PSP103.
 
 .. list-table::
    :header-rows: 1
@@ -195,21 +197,21 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C)
      - at least 2.3
      - 2.427 / 2.415
      - 2.428 / 2.413
-     - 2.423 / 2.412
+     - 2.424 / 2.414
      - schematic
-     - A, D
+     - A
    * - Highest VPP in hold, 100 nA / 1 uA (V)
      - at most 2.7
      - 2.555 / 2.548
      - 2.526 / 2.519
      - 2.592 / 2.581
      - schematic
-     - A, D
+     - A
    * - VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma (V)
      - 2.3 to 2.7
-     - 2.380, 2.585 (7 runs)
-     - 2.381, 2.555 (10 runs)
-     - 2.378, 2.623 (7 runs)
+     - 2.381, 2.580 (10 runs)
+     - 2.382, 2.555 (10 runs)
+     - 2.378, 2.623 (10 runs)
      - schematic
      - A
    * - Hold current from VDD, 100 nA on VPP (uA)
@@ -330,47 +332,48 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C)
      - 3.61
      - 2.03
      - model
-     - C
+     - A
    * - Sequencer bench, failed checks and listed misses
      - 0 failed
      - 0, 1
      -
      -
      - RTL
-     - C
+     - A
    * - Outputs unknown after reset
      - 0
      - 0
      -
      -
      - RTL
-     - C
+     - A
    * - Sequencer setup and hold slack, slow and fast corners, 5% derate (ns)
      - at least 0
      - 22.06, 0.103
      -
      -
      - flow
-     - C
+     - A
    * - Violations after detailed routing
      - 0
      - 0
      -
      -
      - flow
-     - C
+     - A
+
+The hold figures carry a numerical uncertainty. Run D, at reltol 1e-5 against the configured 1e-4, gave at typical with 1 uA a hold current 1.50% higher (5.893 against 5.807 uA), VPP's peak 6.5 mV higher (2.554 against 2.548 V), its lowest point 0.2 mV lower and READY the same within 10 ps. The flip of the gating flip-flop in the limited build's solution adds about 1 pC drawn from VDD where it occurs: 1.0% of the hold current at fast_hot with 100 nA, and about 1.2% in typical sample 8 of the runs with mismatch, the only other of the 36 hold runs of run A where a scan of the VDD current finds one. Both flips come after VPP's lowest point and before the next burst, so they move VPP's extremes by less than 0.5 mV. The hold current is therefore known to within about 2.5%, and VPP's extremes to within about 7 mV.
 
 Open items
 ----------
 
 Every open item stands in ``signoff/pending``, and the failures met on the way are in the design notes. The ones an integrator must know are these:
 
-- **Hold under mismatch.** Some hold runs with mismatch stop in the solver on the hold unit's isolation junction, so the two mismatch rows have no figure from all 30 runs. The runs that finish keep VPP between 2.378 V and 2.623 V at mean and 3 sigma.
 - **Dead reference.** With VREF held at VDD the pump runs unregulated until TIMEOUT. VPP peaks at 3.72 V and stays above the 3.3 V rating of the hv devices for 28.6 us at fast_hot, while GATE stays at 0 V (review RV5).
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
 - **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. The wake time meets its 5 us goal at every corner.
 - **Not built yet.** The picture of the model's wake time against the transistors over load and clock, the sequencer's own ON and OFF currents from its synthesised netlist (the hold and power-down figures count only its kit output cells), the whole-circuit re-wake after a cancelled RAMP, and the block benches at the crossings of the ranges.
-- **CI time.** The whole CI run takes about 409 CPU minutes (61 minutes on eight cores in run C), so a two-core machine needs about 205 minutes against the 100 minute aim (review RV1).
+- **CI time.** The whole CI run takes about 441 CPU minutes (78.9 minutes on six cores in run A), so a two-core machine needs about 221 minutes against the 100 minute aim (review RV9).
 
 Plots
 -----
@@ -381,7 +384,7 @@ Plots
 
 .. figure:: hold_typical.png
 
-   Hold at typical with 100 nA on VPP, and the VDD current in 1 us means (``make hold-plot``). The picture was drawn from the waveforms of run A.
+   Hold at typical with 100 nA on VPP, and the VDD current in 1 us means (``make hold-plot``). The picture was drawn from the waveforms of run A; the run ends at the third burst start after READY.
 
 .. figure:: shifter_edges.png
 

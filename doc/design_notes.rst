@@ -275,10 +275,69 @@ In quiet hold with the pump gated, each clock cycle takes about 130 time points:
 
 We also tried a smooth clock source without breakpoints (a sine, and a tanh of a sine, into the kit buffer), which stopped during the supply ramp. The run time of the first cut therefore stands, and the two-core CI time stays open.
 
+Solver stops
+------------
+
+The "timestep too small" stops of the hold runs (RV2, Solver settings) were a NaN. After a stop every node reads NaN, and the nominal wake at typical with a 10 MHz clock (``--at tclk=100n``) stops the same way at 6.144 us, so mismatch is not needed to show it. ngspice names whichever device it checked first, which was never the source.
+
+- **Where the iterate runs wild.** The 10 MHz wake was followed through its last time step with a small library preloaded into ngspice, which wraps the OSDI evaluation of every PSP103 instance and logs each matrix load. After the point accepted at 6.144011 us the solver tries a 6 ns step to the next clock edge, while the comparator really trips (tap 0.6305 V against VREF 0.6 V). In the first 17 iterations only the Schmitt trigger moves: DECIDE_B swings between -0.24 V and 1.65 V and DECIDE between 0.72 and 0.92 V. At iteration 18 vpp_ok jumps to 2.32 V, and the clock buffer's enable latch then swings between -9 V and +7 V. At iteration 42 the first node passes 50 V: ``xdut.xclkbuf.e2n`` at 84.8 V, the output of the inverter MNL2/MPL2. The overshoot then spreads through the phases into the doublers, shifters and divider, at up to 1e6 V, and at iteration 87 MNA2C of the clock buffer returns the first NaN, with its drain at -4.3e7 V. The retry with a shorter step starts from that NaN vector, so no step cut recovers. No node on this path floats, and no device is driven outside its model's range at any solution the circuit can reach: DECIDE sits between its load and its sink, DECIDE_B is held by the trigger's stacks, and E2N is a CMOS inverter output. It is a Newton overshoot during a real regenerative event, which the kit's PSP103 turns into a NaN because it has no voltage limiting. Earlier, the invalid-operation trap put the first NaN of a stopped hold run in the model's JUNCAP2 code with a junction voltage near 1e5 V, which fits this path.
+- **Fix.** PSP103 is rebuilt by ``make psp103`` from the kit's source with ``spice/psp103_limiting.patch``, which reads the five terminal voltages through ``$limit``: fetlim on the gate-source and gate-drain voltages and pnjlim on the three junction voltages. The limiting changes only the Newton iterates and leaves the model's equations as they are. signoff loads the kit's OSDI files ahead of any that a configuration lists, and ngspice binds a model to the first module of its name, so a plain deck cannot use the rebuilt model. The hold bench is therefore a command bench (``bench/limited_run.py``) that composes the same deck from signoff's header and netlist, runs ngspice with a start-up file that loads the rebuilt PSP103 in place of the kit's, and measures as before. The other whole-circuit benches stay plain decks, because none of their runs stops.
+
+- **Both builds side by side.** The six nominal hold runs with each build, on commit 6b55b44. The limited build's figures are the nominal hold runs of the clean-clone CI run of that commit (run A of the datasheet). The kit build's come from ``signoff sim`` runs of the same deck as a plain deck, which loads the kit's PSP103 (a scratch configuration equal to ``signoff/huarail.toml`` with the hold bench given as ``bench/hold.sp`` and measured by ``bench/measure.py hold``; not committed), three corners one after another, two runs at a time on two cores of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - Build
+     - READY (us)
+     - Lowest VPP (V)
+     - Highest VPP (V)
+     - Hold current (uA)
+   * - typical, 100 nA
+     - kit / limited
+     - 4.75155 / 4.75155
+     - 2.42669 / 2.42655
+     - 2.55528 / 2.55531
+     - 2.07313 / 2.07303
+   * - typical, 1 uA
+     - kit / limited
+     - 4.85155 / 4.85155
+     - 2.41506 / 2.41501
+     - 2.54755 / 2.54750
+     - 5.80670 / 5.80653
+   * - slow_cold, 100 nA
+     - kit / limited
+     - 6.45165 / 6.45165
+     - 2.42796 / 2.42799
+     - 2.52630 / 2.52633
+     - 1.86336 / 1.86324
+   * - slow_cold, 1 uA
+     - kit / limited
+     - 6.60165 / 6.60165
+     - 2.41304 / 2.41304
+     - 2.51899 / 2.51899
+     - 5.94008 / 5.94008
+   * - fast_hot, 100 nA
+     - kit / limited
+     - 3.90148 / 3.90148
+     - 2.42352 / 2.42361
+     - 2.59150 / 2.59153
+     - 3.23563 / 3.26840
+   * - fast_hot, 1 uA
+     - kit / limited
+     - 3.90148 / 3.90148
+     - 2.41353 / 2.41353
+     - 2.58147 / 2.58147
+     - 6.89783 / 6.89774
+
+READY is the same to 10 ps, VPP's extremes lie within 0.14 mV and the hold current within 0.01%, except for the hold current at fast_hot with 100 nA, which the limited build gives 1.0% higher. Its cause was found from both runs repeated with every node saved (the same deck with ``save all``, one run a core, side by side): up to 10 ns before the window closes the charge drawn from VDD agrees within 0.02 pC of 101 pC. At 60.0138 us, 10 ns before the third burst start and while the comparator is about to trip, the limited build's solution flips the clock buffer's gating flip-flop with no input to flip it: CLK is high, the enable ``enb`` is high with the pump gated, and the master latch ``x1``, held by its keeper, falls from 1.32 V to 0.30 V within one 0.44 ns step. One hold-unit pulse on PH1H follows, which draws 1.0 pC from VDD and lifts VPP by 7.9 mV. The kit build's solution has no such pulse. The latch is bistable, so the equations of that step have a second solution, and the limiting steers Newton's iterates into it. It is an error of the solver, not of the circuit. Scanning the VDD current of all 36 hold runs of run A for a pulse above 300 uA while vpp_ok has been high for over 300 ns (the pump gated) finds one more, in typical sample 8 at 28.1666 us, 16 ns before its third burst start; every other pulse so found lies 2 ns after a clock edge in both builds, where the sequencer drops ASSIST. Both flips come after VPP's lowest point of the run and before the burst, so they leave VPP's extremes within 0.5 mV and add about 1 pC to the window's charge: 1.0% of the hold current at fast_hot with 100 nA and about 1.2% in sample 8. The datasheet counts this with the numerical uncertainty of the hold figures.
+- **Run time of the two builds.** The repeated fast_hot runs with 100 nA, side by side, took 854 s (kit) and 991 s (limited) of wall time from start to written waveforms, so the limiting cost 16% on this pair. The other pairs ran under different loads (the limited build's in the CI run on six cores, the kit build's on two others), so their times are not compared.
+
 Run time
 --------
 
-Each bench runs single-threaded. The times below are the wall times of ``signoff sim`` runs with at most six runs sharing eight cores, so each run had a core of its own and the time is close to its CPU time. The power-down bench has rows at fast_hot only, so its time is given there. The wake and vref_high rows are the CPU times of single runs with the assist unit in place.
+Each bench runs single-threaded. The times below come from the clean-clone CI run of commit 6b55b44 (run A of the datasheet), which ran under ``taskset -c 0-5``, so signoff ran six runs at a time, one a core. The hold bench prints the CPU time of its ngspice run. For the plain decks the time is the wall time of the run folder, from its command file to its last written file, which is close to the CPU time with one run a core.
 
 .. list-table::
    :header-rows: 1
@@ -286,50 +345,124 @@ Each bench runs single-threaded. The times below are the wall times of ``signoff
    * - Bench
      - Corner
      - Simulated time
-     - Run time
+     - Time (s)
    * - wake
      - typical
      - 14 us
-     - 224 s
+     - 221
    * - wake
      - slow_cold
      - 14 us
-     - 256 s
+     - 266
    * - wake
      - fast_hot
      - 14 us
-     - 208 s
+     - 231
+   * - hold, 100 nA
+     - typical
+     - 75.2 us
+     - 1192 (CPU)
+   * - hold, 100 nA
+     - slow_cold
+     - 80.9 us
+     - 1287 (CPU)
+   * - hold, 100 nA
+     - fast_hot
+     - 60.0 us
+     - 996 (CPU)
+   * - hold, 1 uA
+     - typical
+     - 28.2 us
+     - 515 (CPU)
+   * - hold, 1 uA
+     - slow_cold
+     - 29.1 us
+     - 606 (CPU)
+   * - hold, 1 uA
+     - fast_hot
+     - 25.9 us
+     - 505 (CPU)
+   * - hold, 1 uA, 10 samples with mismatch
+     - typical
+     - 25.5 to 31.6 us
+     - 5950 (CPU), 522 to 643 a run
+   * - hold, 1 uA, 10 samples with mismatch
+     - slow_cold
+     - 26.1 to 33.5 us
+     - 6541 (CPU), 534 to 711 a run
+   * - hold, 1 uA, 10 samples with mismatch
+     - fast_hot
+     - 24.3 to 29.3 us
+     - 5138 (CPU), 469 to 556 a run
    * - vref_high
      - fast_hot
      - 36 us
-     - 410 s
-   * - hold, 100 nA
-     - typical
-     - 80 us
-     - 907 s
-   * - hold, 1 uA
-     - typical
-     - 40 us (34 us since)
-     - 543 s
+     - 468
    * - powerdown
      - fast_hot
-     - 618.5 us (20 us before the rest was added)
-     - 232 s (222 s)
+     - 618.5 us
+     - 293
    * - pump
      - typical
      - 10.5 us
-     - 235 s
+     - 254
+   * - pump
+     - slow_cold
+     - 10.5 us
+     - 282
+   * - pump
+     - fast_hot
+     - 10.5 us
+     - 236
+   * - clkbuf
+     - each corner
+     - 3.5 us
+     - 20 to 21
    * - comparator
-     - typical
+     - each corner, and typical at two VREF
      - 150 us
-     - 11 s
+     - 11 to 12
    * - shifter
-     - typical
+     - each corner
      - 6 us
-     - 1 s
+     - about 1
+   * - model (with its block runs)
+     - typical
+     - 
+     - 295
+   * - model (with its block runs)
+     - slow_cold
+     - 
+     - 333
+   * - model (with its block runs)
+     - fast_hot
+     - 
+     - 277
+   * - model_fit
+     - each corner
+     - 
+     - 27 to 28
+   * - sequencer (cocotb, no corner)
+     - 
+     - 
+     - 45
+   * - reset (no corner)
+     - 
+     - 
+     - about 1
+   * - flow (no corner)
+     - 
+     - 
+     - 92
+   * - planted faults: comparator, sequencer, doubler
+     - 
+     - 
+     - 23, 45, 54
 
-- **Hold time-out.** The hold bench's ``minutes`` was first set to 20, meant as a longer limit, but it replaces signoff's 30 minute default. The three runs at 100 nA, which take 21 to 25 CPU minutes alone (*hold at fast_hot* with 100 nA, 1235 s), stopped at the limit in the CI run of commit e104f2e on a loaded machine. The limit is 60 minutes.
+The whole ``.ci/run`` of run A took 78.9 minutes of wall time on six cores and 441.3 CPU minutes (user 439.1, sys 2.2, from ``time``). The spec check of ``signoff run signoff/huarail.toml`` took 4649 s of it, and the 36 hold runs took 379 CPU minutes, 86% of the sum. Half the sum, 221 minutes, is over 95 minutes, so the run was not timed on two cores: a two-core machine would need about 221 minutes against CI's 120 (``ci_two_cores`` in ``signoff/pending``). The hold runs now stop at the third burst start after READY, where their measurement is complete, and no tolerance or step setting that would cut them more is kept (Solver settings, and review RV9).
 
-The whole CI runs of commits 0e5b12c and e104f2e took 409 CPU minutes each, 77 and 61 minutes on eight cores.
+- **Hold time-out.** The hold bench's ``minutes`` was first set to 20, meant as a longer limit, but it replaces signoff's 30 minute default. The three runs at 100 nA, which take 21 to 25 CPU minutes alone (*hold at fast_hot* with 100 nA, 1235 s), stopped at the limit in the CI run of commit e104f2e on a loaded machine. The limit is 60 minutes; the longest hold run of run A took 1287 CPU seconds (slow_cold, 100 nA).
 
-The whole circuit costs about 11 to 17 s of CPU for each simulated microsecond, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping. The mismatch rows run the 1 uA hold 30 times, and the whole ``signoff run`` of CI took 2561 s for its spec check on eight cores. That is over the 30 minutes that CI aims at, and a two-core machine would need about four times as long.
+The whole CI runs of commits 0e5b12c and e104f2e, before the limited PSP103, took 409 CPU minutes each, 77 and 61 minutes on eight cores.
+
+The whole circuit costs about 16 to 21 s of CPU for each simulated microsecond in the nominal hold runs of run A, so the hold runs miss the plan's 5 CPU minutes for one whole-circuit run. Most of the time is spent resolving every clock edge in the clock buffer and the pump, at about 100 time points for each clock cycle in hold and 290 while pumping.

@@ -38,8 +38,8 @@ First review
      - A 30 um2 input pair at 0.1 uA a side gives 250 to 450 ns of loop delay, and every 50 ns adds 18 mV of overshoot with 1 pF hold capacitors, so VPP passes 2.7 V.
      - medium
      - Hold unit at 0.5 pF, thresholds at 2.425 V and 2.485 V, loop delay target of 250 ns at fast, 85 C.
-     - ``comparator`` bench prints ``loop_delay_ns``. The hold mismatch rows print ``vpp_max_v`` at fast, but they are open while 5 of their 30 runs stop in the solver.
-     - partly
+     - ``comparator`` bench prints ``loop_delay_ns``. The hold mismatch rows print ``vpp_max_v`` at fast: 2.623 V at mean plus 3 sigma from all 30 runs of run A of the datasheet (clean-clone CI run of commit 6b55b44). Until that run this row read "partly", because 5 of the 30 runs stopped in the solver.
+     - yes
    * - DR5
      - TIMEOUT changed nothing else. A stuck-low vpp_ok pumps past 3.3 V, and a stuck-high one sets READY with GATE at 0 V.
      - medium
@@ -124,7 +124,7 @@ The first cut was read as a design review reads it: its netlists, its benches an
      - 5 of the 30 hold runs with mismatch stopped with "timestep too small" while the comparator's DECIDE node crept through its switching point and the inverter behind it sat in its linear region.
      - high
      - A Schmitt trigger regenerates the comparator output, so DECIDE_B switches in 2 to 10 ns and VPP_OK in about 1 ns. With reltol 1e-3 the stops remained, at power-up too and with no ``isolbox`` at all, so the Newton tolerance stays at 1e-4.
-     - Both mismatch rows in the whole ``signoff run``.
+     - Both mismatch rows from all 30 runs of run A of the datasheet (clean-clone CI run of commit 6b55b44), with the PSP103 built with voltage limiting (RV8). The Schmitt trigger did not remove the stops; this row was marked yes before those rows were measured (RV12).
      - yes
    * - RV3
      - With PD held high from power-up at fast_hot, VPP rests at 0.77 V, shifter #2 cannot hold the divider's top switch off, and 138 nA flows from VDD, against 25.6 nA in the old bench.
@@ -155,4 +155,56 @@ The first cut was read as a design review reads it: its netlists, its benches an
      - low
      - Both targets install ``requirements.txt`` first.
      - ``make test`` in the clean-clone CI run, which no longer installs the packages itself.
+     - yes
+
+Review of corners, core and model
+---------------------------------
+
+The landed design was read again after the drawn core and the model were in: the changed netlists, the RTL, the model, the core and the waveforms of a clean-clone CI run on commit 0292680. Failing runs of that CI were rerun alone from copies of their run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 26 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RV8
+     - Five of the 30 hold runs with mismatch (typical samples 1, 2 and 5, fast_hot samples 1 and 2, 1 uA) stopped with "timestep too small" at the same instants in every CI run, and the nominal wake at typical with a 10 MHz clock stopped at 6.144 us. After each stop every node read NaN. With the invalid-operation trap unmasked, the first NaN of fast_hot sample 1 came from a square root in the JUNCAP2 code of the kit's PSP103, reached with a junction voltage of about 1e5 V. The kit's model has no voltage limiting, so a single wild Newton iterate ends the run. Changes to the deck, the solver or the model's build only moved the stops.
+     - high
+     - PSP103 is rebuilt by make from the kit's source with SPICE's usual voltage limiting (``spice/psp103_limiting.patch``), and the hold bench is a command bench whose ngspice loads that build ahead of the kit's. The node that ran wild is ``xdut.xclkbuf.e2n``, the output of MNL2/MPL2 in the clock buffer, during a real trip of the comparator; no node floats and no device leaves its model's range there, so the circuit has no fault to mend (design notes, Solver stops).
+     - Both mismatch rows from all 30 runs of the whole ``signoff run`` (run A of the datasheet, the clean-clone CI run of commit 6b55b44: all 30 ran through, with mean less and plus 3 sigma between 2.378 and 2.623 V). The six nominal hold runs with both builds side by side (design notes, Solver stops): VPP's extremes within 0.14 mV and the hold current within 0.01%, except at fast_hot with 100 nA, where a spurious flip of the clock buffer's gating flip-flop in the limited build's solution adds 1.0%.
+     - yes
+   * - RV9
+     - CI took about 409 CPU minutes, 330 of them in the 36 hold runs, so a two-core machine would need about 205 minutes against CI's 120. Looser reltol cut the time but moved the hold figures by more than their margin against the stretch goal.
+     - high
+     - A hold run ends at the third burst start after READY, once its measurement is complete. No tolerance or step setting is kept: reltol 3e-4 moved VPP's peak by 3.6 mV and 1e-3 moved the hold current by 3.7 to 4.6%, beyond the 3 mV and 2% allowed. The two-core time stays open.
+     - Clean-clone ``.ci/run`` under ``taskset -c 0,1`` within 100 minutes, open (``ci_two_cores``): the clean-clone CI run of commit 6b55b44 took 441 CPU minutes (78.9 minutes on six cores), so two cores would need about 221 minutes. CPU time of each bench at each corner in the design notes (Run time).
+     - no
+   * - RV10
+     - The sequencer's leakage is reported from the eight kit buffers on its supply (63 nA at fast_hot at rest), not from the synthesised sequencer, whose leakage at fast_hot is expected near 1.3 uA, some fifty times the analog blocks' 27.5 nA.
+     - medium
+     - Open. The synthesised netlist at transistor level in the power-down bench, and its ON current beside the hold figure.
+     - Printed rows of that bench, open (``sequencer_current``).
+     - no
+   * - RV11
+     - After the charge share at CONNECT, VPP sits at 2.27 V for 0.55 us at typical before the assist unit starts, because the comparator's output falls on its 25 nA sink. READY misses its 5 us stretch goal at slow_cold (6.60 us).
+     - low
+     - Open. One option is an assist unit that runs ungated for a few cycles at the start of CONNECT, where VPP is known to lie under the window.
+     - ``ready_time_stretch``, listed in ``signoff/pending``.
+     - no
+   * - RV12
+     - This table marked RV2 as covered while both mismatch rows were unmeasured.
+     - low
+     - A row whose finding is still open says so. RV2 and DR4 are now marked with the run that measured the rows.
+     - This table.
+     - yes
+   * - RV13
+     - The hold figures move with the solver's tolerance. At reltol 1e-5 the review read the current over the hold window 1.5% higher and VPP's peak 6.5 mV higher than at the configured 1e-4 (nominal 1 uA hold at typical).
+     - low
+     - The datasheet gives the differences as the numerical uncertainty of the hold figures.
+     - The nominal 1 uA hold at typical with reltol 1e-5 (run D of the datasheet, commit 6b55b44) against run A: hold current 1.50% higher, VPP's peak 6.5 mV higher, its lowest point 0.2 mV lower, READY the same within 10 ps.
      - yes

@@ -16,21 +16,22 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ## Results
 
-The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 0e5b12c (run A of the datasheet). Its hold and wake decks have a 20 ns largest step, as now. The extracted shifter's figures come from `signoff run signoff/core.toml` of the same CI run (run B), and the model's from the whole `signoff run` of a later clean-clone CI run of commit e104f2e (run C). The hold at fast_hot with 100 nA comes from *hold at fast_hot* on commit bb53131 (run D). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 6b55b44 (run A of the datasheet), and the extracted shifter's from `signoff run signoff/core.toml` of the same CI run (run B). The hold runs use PSP103 rebuilt with voltage limiting by `make psp103`, because the kit's build ends some of them in a NaN; every other bench uses the kit's models. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Wake time, PD release to GATE at 90% (us) | at most 10 (stretch 5) | 2.92 | 4.02 | 2.76 | A |
 | READY after PD release (us) | at most 10 (stretch 5) | 4.85 | 6.60 | 3.90 | A |
-| Lowest VPP in hold, 100 nA / 1 uA (V) | at least 2.3 | 2.427 / 2.415 | 2.428 / 2.413 | 2.423 / 2.412 | A, D |
-| Highest VPP in hold, 100 nA / 1 uA (V) | at most 2.7 | 2.555 / 2.548 | 2.526 / 2.519 | 2.592 / 2.581 | A, D |
+| Lowest VPP in hold, 100 nA / 1 uA (V) | at least 2.3 | 2.427 / 2.415 | 2.428 / 2.413 | 2.424 / 2.414 | A |
+| Highest VPP in hold, 100 nA / 1 uA (V) | at most 2.7 | 2.555 / 2.548 | 2.526 / 2.519 | 2.592 / 2.581 | A |
+| VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma of 10 runs (V) | 2.3 to 2.7 | 2.381, 2.580 | 2.382, 2.555 | 2.378, 2.623 | A |
 | Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 2.07 | | | A |
 | Power-down current of the analog blocks (nA) | at most 200 | | | 28.9 | A |
 | Shifter delay, VDD 1.08 V, VPP 2.7 V, extracted (ns) | at most 5 | | 1.11 | | B |
 | Shifter VPP charge per full cycle, extracted (pC) | at most 0.5 | 0.085 | 0.131 | 0.094 | B |
-| Model wake time against the transistors (%) | at most 15 | 1.55 | 3.61 | 2.03 | C |
+| Model wake time against the transistors (%) | at most 15 | 1.55 | 3.61 | 2.03 | A |
 
-In runs A and C, 6 of the 30 hold runs with mismatch stopped in the solver, so those rows are open. The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+All 36 hold runs of run A ran through, so both mismatch rows come from all 30 runs with mismatch. The hold figures carry a numerical uncertainty of about 2.5% on the current and 7 mV on VPP (datasheet, Results). The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ![Wake at typical](doc/wake_typical.png)
 
@@ -62,7 +63,7 @@ The other pictures of the datasheet (`doc/hold_typical.png`, `doc/shifter_edges.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification from the project's benches. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-It also needs xschem, ngspice with its XSPICE code models and the Icarus plug-in (d_cosim), Icarus Verilog, Magic and KLayout, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 PDK under `PDK_ROOT`.
+It also needs xschem, ngspice with its XSPICE code models and the Icarus plug-in (d_cosim), Icarus Verilog, Magic and KLayout, OpenVAF (`openvaf-r`) and GNU patch, which build the voltage-limited PSP103 from the kit's source, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 PDK under `PDK_ROOT`.
 
 ## Layout of the repository
 
