@@ -28,6 +28,27 @@ def inline(path, seen=()):
     return "\n".join(lines)
 
 
+def link_root_files(text, folder):
+    """The deck with each project file named outside an .include linked into the run folder.
+
+    ngspice lowercases the strings of a model card, so the sequencer's vvp, which d_cosim reads by path,
+    is named by a lower-case link in the run folder, where ngspice runs, and not by its absolute path.
+    """
+    pattern = re.compile(re.escape(str(ROOT)) + r"/([^\s\"'\]]+)")
+
+    def link(match):
+        name = match.group(1).replace("/", "_").lower()
+        target = Path(folder) / name
+        if target.is_symlink() or target.exists():
+            target.unlink()
+        target.symlink_to(ROOT / match.group(1))
+        return name
+
+    lines = [line if re.match(r"\s*\.include\s", line, re.IGNORECASE) else pattern.sub(link, line)
+             for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
+
+
 def compose(deck, header, netlist, vdd, params):
     """A run deck: the bench's title, the corner's header and cells, its body, and the corner's vdd last."""
     text = inline(ROOT / deck)
@@ -78,8 +99,9 @@ def simulate(name, deck, environment, params=None, init=None):
     """
     folder = Path(environment["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(compose(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                           environment["SIGNOFF_VDD"], params or {}))
+    deck_text = compose(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_VDD"],
+                        params or {})
+    (folder / "run.sp").write_text(link_root_files(deck_text, folder))
     child = dict(os.environ)
     if init is not None:
         (folder / ".spiceinit").write_text(init)

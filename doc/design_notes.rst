@@ -281,7 +281,7 @@ Solver stops
 The "timestep too small" stops of the hold runs (RV2, Solver settings) were a NaN. After a stop every node reads NaN, and the nominal wake at typical with a 10 MHz clock (``--at tclk=100n``) stops the same way at 6.144 us, so mismatch is not needed to show it. ngspice names whichever device it checked first, which was never the source.
 
 - **Where the iterate runs wild.** The 10 MHz wake was followed through its last time step with a small library preloaded into ngspice, which wraps the OSDI evaluation of every PSP103 instance and logs each matrix load. After the point accepted at 6.144011 us the solver tries a 6 ns step to the next clock edge, while the comparator really trips (tap 0.6305 V against VREF 0.6 V). In the first 17 iterations only the Schmitt trigger moves: DECIDE_B swings between -0.24 V and 1.65 V and DECIDE between 0.72 and 0.92 V. At iteration 18 vpp_ok jumps to 2.32 V, and the clock buffer's enable latch then swings between -9 V and +7 V. At iteration 42 the first node passes 50 V: ``xdut.xclkbuf.e2n`` at 84.8 V, the output of the inverter MNL2/MPL2. The overshoot then spreads through the phases into the doublers, shifters and divider, at up to 1e6 V, and at iteration 87 MNA2C of the clock buffer returns the first NaN, with its drain at -4.3e7 V. The retry with a shorter step starts from that NaN vector, so no step cut recovers. No node on this path floats, and no device is driven outside its model's range at any solution the circuit can reach: DECIDE sits between its load and its sink, DECIDE_B is held by the trigger's stacks, and E2N is a CMOS inverter output. It is a Newton overshoot during a real regenerative event, which the kit's PSP103 turns into a NaN because it has no voltage limiting. Earlier, the invalid-operation trap put the first NaN of a stopped hold run in the model's JUNCAP2 code with a junction voltage near 1e5 V, which fits this path.
-- **Fix.** PSP103 is rebuilt by ``make psp103`` from the kit's source with ``spice/psp103_limiting.patch``, which reads the five terminal voltages through ``$limit``: fetlim on the gate-source and gate-drain voltages and pnjlim on the three junction voltages. The limiting changes only the Newton iterates and leaves the model's equations as they are. signoff loads the kit's OSDI files ahead of any that a configuration lists, and ngspice binds a model to the first module of its name, so a plain deck cannot use the rebuilt model. The hold bench is therefore a command bench (``bench/limited_run.py``) that composes the same deck from signoff's header and netlist, runs ngspice with a start-up file that loads the rebuilt PSP103 in place of the kit's, and measures as before. The other whole-circuit benches stay plain decks, because none of their runs stops.
+- **Fix.** PSP103 is rebuilt by ``make psp103`` from the kit's source with ``spice/psp103_limiting.patch``, which reads the five terminal voltages through ``$limit``: fetlim on the gate-source and gate-drain voltages and pnjlim on the three junction voltages. The limiting changes only the Newton iterates and leaves the model's equations as they are, though where a time step has two solutions it can change which one Newton finds (next bullet). signoff loads the kit's OSDI files ahead of any that a configuration lists, and ngspice binds a model to the first module of its name, so a plain deck cannot use the rebuilt model. The hold bench is therefore a command bench (``bench/limited_run.py``) that composes the same deck from signoff's header and netlist, runs ngspice with a start-up file that loads the rebuilt PSP103 in place of the kit's, and measures as before. The other whole-circuit benches stay plain decks, because none of their runs stops.
 
 - **Both builds side by side.** The six nominal hold runs with each build, on commit 6b55b44. The limited build's figures are the nominal hold runs of the clean-clone CI run of that commit (run A of the datasheet). The kit build's come from ``signoff sim`` runs of the same deck as a plain deck, which loads the kit's PSP103 (a scratch configuration equal to ``signoff/huarail.toml`` with the hold bench given as ``bench/hold.sp`` and measured by ``bench/measure.py hold``; not committed), three corners one after another, two runs at a time on two cores of their own.
 
@@ -333,6 +333,11 @@ The "timestep too small" stops of the hold runs (RV2, Solver settings) were a Na
 
 READY is the same to 10 ps, VPP's extremes lie within 0.14 mV and the hold current within 0.01%, except for the hold current at fast_hot with 100 nA, which the limited build gives 1.0% higher. Its cause was found from both runs repeated with every node saved (the same deck with ``save all``, one run a core, side by side): up to 10 ns before the window closes the charge drawn from VDD agrees within 0.02 pC of 101 pC. At 60.0138 us, 10 ns before the third burst start and while the comparator is about to trip, the limited build's solution flips the clock buffer's gating flip-flop with no input to flip it: CLK is high, the enable ``enb`` is high with the pump gated, and the master latch ``x1``, held by its keeper, falls from 1.32 V to 0.30 V within one 0.44 ns step. One hold-unit pulse on PH1H follows, which draws 1.0 pC from VDD and lifts VPP by 7.9 mV. The kit build's solution has no such pulse. The latch is bistable, so the equations of that step have a second solution, and the limiting steers Newton's iterates into it. It is an error of the solver, not of the circuit. Scanning the VDD current of all 36 hold runs of run A for a pulse above 300 uA while vpp_ok has been high for over 300 ns (the pump gated) finds one more, in typical sample 8 at 28.1666 us, 16 ns before its third burst start; every other pulse so found lies 2 ns after a clock edge in both builds, where the sequencer drops ASSIST. Both flips come after VPP's lowest point of the run and before the burst, so they leave VPP's extremes within 0.5 mV and add about 1 pC to the window's charge: 1.0% of the hold current at fast_hot with 100 nA and about 1.2% in sample 8. The datasheet counts this with the numerical uncertainty of the hold figures.
 - **Run time of the two builds.** The repeated fast_hot runs with 100 nA, side by side, took 854 s (kit) and 991 s (limited) of wall time from start to written waveforms, so the limiting cost 16% on this pair. The other pairs ran under different loads (the limited build's in the CI run on six cores, the kit build's on two others), so their times are not compared.
+
+Paths in model cards
+--------------------
+
+The clean-clone CI run of commit 1927c58, in a folder made by ``mktemp`` whose name holds capitals, failed every hold run and two of the three model runs: the sequencer never started, so READY and GATE never rose. ngspice lowercases the strings of a model card, and the command benches named the sequencer's vvp for ``d_cosim`` by its absolute path, which then pointed nowhere ("Unable to open input file" in the run log). The plain decks were not hit, because signoff links the file into each run folder. Run A had run in a folder named in lower case. Fix: ``bench/decks.py`` links each project file that a deck names outside an ``.include`` into the run folder under a lower-case name and names it by that link (``make test`` checks both). The model bench at fast_hot, rerun in a clone under a folder with capitals, gave the same figures as run A (2.03212% wake time error).
 
 Run time
 --------

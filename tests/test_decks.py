@@ -25,6 +25,23 @@ def test_compose_inlines_root_includes():
     assert ".subckt huarail" in deck and str(ROOT / "build/rtl/sequencer.vvp") in deck
 
 
+def test_model_card_files_are_linked_in_lower_case(tmp_path):
+    deck = decks.compose("bench/wake.sp", "/h.spice", "/n.spice", 1.2, {})
+    linked = decks.link_root_files(deck, tmp_path)
+    assert str(ROOT / "build/rtl/sequencer.vvp") not in linked
+    assert 'sim_args=["build_rtl_sequencer.vvp"]' in linked
+    link = tmp_path / "build_rtl_sequencer.vvp"
+    assert link.is_symlink() and Path(link.readlink()) == ROOT / "build/rtl/sequencer.vvp"
+    assert linked.splitlines()[1:3] == [".include /h.spice", ".include /n.spice"]
+
+
+def test_included_files_keep_their_path(tmp_path):
+    text = f".include {ROOT}/Mixed/Case.spice\nx1 a b {ROOT}/Mixed/Case.bin\n"
+    lines = decks.link_root_files(text, tmp_path).splitlines()
+    assert lines[0] == f".include {ROOT}/Mixed/Case.spice"
+    assert lines[1] == "x1 a b mixed_case.bin"
+
+
 def test_missing_deck_fails():
     with pytest.raises(FileNotFoundError):
         decks.compose("bench/no_such_deck.sp", "/h.spice", "/n.spice", 1.2, {})
