@@ -147,7 +147,7 @@ Results
 
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). "Schematic" figures come from transistor runs of the leaf schematics, with the sequencer's RTL in Icarus behind kit buffer cells. "Extraction" figures come from the drawn shifter and driver with their extracted wiring. Each figure can be rerun alone with ``signoff sim signoff/huarail.toml BENCH --corner CORNER``. The runs are:
 
-- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 6b55b44. All 36 hold runs ran through, 30 of them with mismatch.
+- A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 6b55b44. All 36 hold runs ran through, 30 of them with mismatch. The final clean-clone CI run, of commit 88ed60f, gave every figure of this run unchanged.
 - B: ``signoff run signoff/core.toml`` of the same CI run.
 - C: the six nominal hold runs with the kit's PSP103, run as a plain deck on commit 6b55b44 beside run A's (design notes, Solver stops).
 - D: the nominal hold at typical with 1 uA on VPP and reltol 1e-5, ``signoff sim`` on commit 6b55b44 with a scratch configuration equal to ``signoff/huarail.toml`` but for the tolerance.
@@ -373,7 +373,7 @@ Every open item stands in ``signoff/pending``, and the failures met on the way a
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
 - **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. The wake time meets its 5 us goal at every corner.
 - **Not built yet.** The picture of the model's wake time against the transistors over load and clock, the sequencer's own ON and OFF currents from its synthesised netlist (the hold and power-down figures count only its kit output cells), the whole-circuit re-wake after a cancelled RAMP, and the block benches at the crossings of the ranges.
-- **CI time.** The whole CI run takes about 441 CPU minutes (78.9 minutes on six cores in run A), so a two-core machine needs about 221 minutes against the 100 minute aim (review RV9).
+- **CI time.** The whole CI run takes about 441 to 478 CPU minutes (78.9 minutes on six cores in run A, 66.8 minutes on eight in the final clean-clone CI run of commit 88ed60f), so a two-core machine needs about 221 to 239 minutes against the 100 minute aim (review RV9).
 
 Plots
 -----

@@ -464,7 +464,7 @@ Each bench runs single-threaded. The times below come from the clean-clone CI ru
      - 
      - 23, 45, 54
 
-The whole ``.ci/run`` of run A took 78.9 minutes of wall time on six cores and 441.3 CPU minutes (user 439.1, sys 2.2, from ``time``). The spec check of ``signoff run signoff/huarail.toml`` took 4649 s of it, and the 36 hold runs took 379 CPU minutes, 86% of the sum. Half the sum, 221 minutes, is over 95 minutes, so the run was not timed on two cores: a two-core machine would need about 221 minutes against CI's 120 (``ci_two_cores`` in ``signoff/pending``). The hold runs now stop at the third burst start after READY, where their measurement is complete, and no tolerance or step setting that would cut them more is kept (Solver settings, and review RV9).
+The whole ``.ci/run`` of run A took 78.9 minutes of wall time on six cores and 441.3 CPU minutes (user 439.1, sys 2.2, from ``time``). The spec check of ``signoff run signoff/huarail.toml`` took 4649 s of it, and the 36 hold runs took 379 CPU minutes, 86% of the sum. Half the sum, 221 minutes, is over 95 minutes, so the run was not timed on two cores: a two-core machine would need about 221 minutes against CI's 120 (``ci_two_cores`` in ``signoff/pending``). The final clean-clone ``.ci/run``, of commit 88ed60f with an empty HOME and all eight cores, passed with the same figures as run A and no stopped run. It took 66.8 minutes of wall time and 478.3 CPU minutes (user 475.7, sys 2.6, from ``time``), 407 of them in the 36 hold runs. A run costs more CPU time when more cores are busy: the typical 1 uA hold took 515 s in run A and 642 s in this run. Half of this sum, 239 minutes, is over 95 minutes too, so the two-core time was not run and is estimated at about 239 minutes. The hold runs now stop at the third burst start after READY, where their measurement is complete, and no tolerance or step setting that would cut them more is kept (Solver settings, and review RV9).
 
 - **Hold time-out.** The hold bench's ``minutes`` was first set to 20, meant as a longer limit, but it replaces signoff's 30 minute default. The three runs at 100 nA, which take 21 to 25 CPU minutes alone (*hold at fast_hot* with 100 nA, 1235 s), stopped at the limit in the CI run of commit e104f2e on a loaded machine. The limit is 60 minutes; the longest hold run of run A took 1287 CPU seconds (slow_cold, 100 nA).
 

@@ -182,7 +182,7 @@ The landed design was read again after the drawn core and the model were in: the
      - CI took about 409 CPU minutes, 330 of them in the 36 hold runs, so a two-core machine would need about 205 minutes against CI's 120. Looser reltol cut the time but moved the hold figures by more than their margin against the stretch goal.
      - high
      - A hold run ends at the third burst start after READY, once its measurement is complete. No tolerance or step setting is kept: reltol 3e-4 moved VPP's peak by 3.6 mV and 1e-3 moved the hold current by 3.7 to 4.6%, beyond the 3 mV and 2% allowed. The two-core time stays open.
-     - Clean-clone ``.ci/run`` under ``taskset -c 0,1`` within 100 minutes, open (``ci_two_cores``): the clean-clone CI run of commit 6b55b44 took 441 CPU minutes (78.9 minutes on six cores), so two cores would need about 221 minutes. CPU time of each bench at each corner in the design notes (Run time).
+     - Clean-clone ``.ci/run`` under ``taskset -c 0,1`` within 100 minutes, open (``ci_two_cores``): the clean-clone CI run of commit 6b55b44 took 441 CPU minutes (78.9 minutes on six cores), and the final clean-clone CI run of commit 88ed60f 478 CPU minutes (66.8 minutes on eight cores), so two cores would need about 221 to 239 minutes. CPU time of each bench at each corner in the design notes (Run time).
      - no
    * - RV10
      - The sequencer's leakage is reported from the eight kit buffers on its supply (63 nA at fast_hot at rest), not from the synthesised sequencer, whose leakage at fast_hot is expected near 1.3 uA, some fifty times the analog blocks' 27.5 nA.
