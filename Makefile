@@ -107,3 +107,19 @@ model-plots: all $(PIP_STAMP)
 .PHONY: flow
 flow:
 	python3 flow/flow.py
+
+# CORNER CROSSINGS
+# The block benches at the crossings of the specification's ranges, outside CI, with the shifter
+# also at its two slow_cold points of the shifter delay rows. Any failed run stops the target.
+CROSSING_RUNS := build/signoff/crossings
+
+.PHONY: crossings
+crossings: all
+	signoff sim bench/crossings.toml shifter -j 3 --out $(CROSSING_RUNS)/shifter
+	signoff sim bench/crossings.toml comparator -j 3 --out $(CROSSING_RUNS)/comparator
+	signoff sim bench/crossings.toml pump -j 3 --out $(CROSSING_RUNS)/pump
+	signoff sim bench/crossings.toml clkbuf -j 3 --out $(CROSSING_RUNS)/clkbuf
+	signoff sim bench/crossings.toml shifter -j 2 --corner slow_hot,slow_cold_fast_passives \
+		--at vpp=3.0 --out $(CROSSING_RUNS)/shifter_vpp_peak
+	signoff sim bench/crossings.toml shifter -j 2 --corner slow_hot,slow_cold_fast_passives \
+		--at vdd=1.32 --at vpp=2.3 --out $(CROSSING_RUNS)/shifter_low_vpp

@@ -1,4 +1,4 @@
-Huarail level shifter and driver from power-up, three input cycles
+Huarail level shifter and driver from power-up, ten input cycles
 
 * SUPPLIES
 * VPP comes up after VDD, as the pump brings it up in the macro. The shifter
@@ -19,35 +19,40 @@ cgate gate 0 10p
 
 .control
 save in out outb gate vdd vpp_shifter vvpp_shifter#branch
-tran 0.1n 6u 0 5n uic
+tran 0.1n 13u 0 5n uic
 meas tran supply find v(vdd) at=2.9u
 meas tran rail find v(vpp_shifter) at=2.9u
 let in_half = supply / 2
 let out_half = rail / 2
 
 * DELAY
-* Every edge counts, the first one after power-up included, because the
-* restore pair is not primed yet.
-meas tran rise1 trig v(in) val=$&in_half td=2.9u rise=1 targ v(out) val=$&out_half td=2.9u rise=1
-meas tran fall1 trig v(in) val=$&in_half td=2.9u fall=1 targ v(out) val=$&out_half td=2.9u fall=1
-meas tran rise2 trig v(in) val=$&in_half td=2.9u rise=2 targ v(out) val=$&out_half td=2.9u rise=2
-meas tran fall2 trig v(in) val=$&in_half td=2.9u fall=2 targ v(out) val=$&out_half td=2.9u fall=2
-meas tran rise3 trig v(in) val=$&in_half td=2.9u rise=3 targ v(out) val=$&out_half td=2.9u rise=3
-meas tran fall3 trig v(in) val=$&in_half td=2.9u fall=3 targ v(out) val=$&out_half td=2.9u fall=3
-let delay_ns = 1e9 * max(max(max(rise1, fall1), max(rise2, fall2)), max(rise3, fall3))
+* Every edge counts, the first one after power-up included, because the restore pair is
+* not primed yet. The bootstrap nodes take about four cycles to charge to VDD, and the later
+* edges are the slower ones at high VDD and low VPP.
+let delay = 0
+let edge = 1
+while edge <= 10
+  meas tran rise trig v(in) val=$&in_half td=2.9u rise=$&edge targ v(out) val=$&out_half td=2.9u rise=$&edge
+  meas tran fall trig v(in) val=$&in_half td=2.9u fall=$&edge targ v(out) val=$&out_half td=2.9u fall=$&edge
+  if edge = 1
+    let delay_first_ns = 1e9 * rise
+  end
+  let delay = max(delay, max(rise, fall))
+  let edge = edge + 1
+end
+let delay_ns = 1e9 * delay
 echo "delay_ns = $&delay_ns"
-let delay_first_ns = 1e9 * rise1
 echo "delay_first_ns = $&delay_first_ns"
 
 * CHARGE
-* One full cycle of the second input period, from mid-low to mid-low.
-meas tran vpp_charge integ i(vvpp_shifter) from=3.75u to=4.75u
+* One full cycle of the ninth input period, settled, from mid-low to mid-low.
+meas tran vpp_charge integ i(vvpp_shifter) from=10.75u to=11.75u
 let charge_pc = -1e12 * vpp_charge
 echo "charge_pc = $&charge_pc"
 
 * STATIC CURRENT
-meas tran in_high_current avg i(vvpp_shifter) from=5.4u to=5.5u
-meas tran in_low_current avg i(vvpp_shifter) from=5.9u to=6u
+meas tran in_high_current avg i(vvpp_shifter) from=12.4u to=12.5u
+meas tran in_low_current avg i(vvpp_shifter) from=12.9u to=13u
 let istatic_na = 1e9 * max(abs(in_high_current), abs(in_low_current))
 echo "istatic_na = $&istatic_na"
 

@@ -237,6 +237,235 @@ The estimated wire loads were close: the extracted delay and charge lie within 1
 
 The whole-circuit wake with both shifter instances and the driver extracted (*wake at typical*) gives a wake time of 3.34 us, GATE at 2.499 V and READY at 6.20 us, the same as on the schematic with estimated wire loads (3.34 us, 2.498 V, 6.20 us). It took 232 CPU seconds. The other whole-circuit benches have not been run on the extracted core yet.
 
+Corner crossings
+----------------
+
+We ran each block's shortest bench once at the crossings of the supply and temperature ranges, outside CI, from ``bench/crossings.toml`` (``make crossings``). The shifter and the driver are the Magic extraction with capacitance only, and every other cell is its schematic. Every crossing has ``vpp=2.7``, as slow_cold and fast_hot do. In the two passive crossings the HBT corner follows the MOS process, because no HBT is a passive. The comparator, pump and clock buffer ran on the working tree of commit bb1aed4, and the shifter with its ten-cycle bench (below) on the commit that brings it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - res, cap
+     - hbt
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32
+     - 0
+     - bcs
+     - bcs
+   * - fast_low_supply
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - bcs
+   * - slow_cold_fast_passives
+     - ss
+     - 1.08
+     - 0
+     - bcs
+     - wcs
+   * - fast_hot_slow_passives
+     - ff
+     - 1.32
+     - 85
+     - wcs
+     - bcs
+
+Each figure was judged against its row in the locked limits, signoff/huarail.toml and signoff/core.toml. A row that names slow_cold was applied at every crossing, and it binds at the two ss crossings, which share its weakness. The two shifter rows with their own VDD and VPP were run at those two crossings only. comparator_powerdown names fast_hot and was applied at every crossing. It binds at the three ff crossings. The loop_delay stretch row names fast_hot and was applied at the three ff crossings only. The slow crossings are printed against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Row and limit
+     - slow_hot
+     - fast_cold
+     - fast_low_supply
+     - slow_cold_fast_passives
+     - fast_hot_slow_passives
+     - Result
+   * - shifter
+     - delay_ns
+     - shifter_delay, core_delay, at most 5 ns
+     - 1.48
+     - 0.856
+     - 0.930
+     - 1.11
+     - 0.998
+     - met
+   * - shifter
+     - delay_ns, VPP 3.0 V
+     - shifter_delay_peak, at most 5 ns
+     - 1.31
+     - not run
+     - not run
+     - 1.09
+     - not run
+     - met
+   * - shifter
+     - delay_ns, VDD 1.32 V, VPP 2.3 V
+     - shifter_delay_low_vpp, at most 5 ns
+     - 3.15
+     - not run
+     - not run
+     - 3.24
+     - not run
+     - met
+   * - shifter
+     - charge_pc
+     - shifter_charge, core_charge, at most 0.5 pC
+     - 0.107
+     - 0.0902
+     - 0.116
+     - 0.132
+     - 0.0929
+     - met
+   * - shifter
+     - istatic_na
+     - shifter_static, at most 1 nA
+     - 0.191
+     - 0.153
+     - 0.254
+     - 0.123
+     - 0.261
+     - met
+   * - comparator
+     - vth_high_v
+     - detector_threshold_high, 2.465 to 2.505 V
+     - 2.488
+     - 2.484
+     - 2.485
+     - 2.485
+     - 2.486
+     - met
+   * - comparator
+     - vth_low_v
+     - detector_threshold_low, 2.405 to 2.445 V
+     - 2.417
+     - 2.424
+     - 2.423
+     - 2.422
+     - 2.420
+     - met
+   * - comparator
+     - ivdd_ua
+     - comparator_current, at most 0.5 uA
+     - 0.375
+     - 0.402
+     - 0.432
+     - 0.345
+     - 0.442
+     - met
+   * - comparator
+     - ivdd_pd_na
+     - comparator_powerdown, at most 20 nA
+     - 0.299
+     - 0.609
+     - 6.97
+     - 0.0478
+     - 7.76
+     - met
+   * - comparator
+     - idiv_rest_na
+     - divider_rest_current, at most 1 nA
+     - 0.0182
+     - 0.0097
+     - 0.0311
+     - 0.0096
+     - 0.0187
+     - met
+   * - comparator
+     - loop_delay_ns
+     - loop_delay, stretch, at most 250 ns at ff
+     - 284 (printed)
+     - 248
+     - 236
+     - 270 (printed)
+     - 249
+     - met at ff
+   * - comparator
+     - tap_error_mv
+     - tap_error, printed
+     - 5.87
+     - 3.59
+     - 3.49
+     - 3.67
+     - 4.56
+     - printed
+   * - pump
+     - start_v
+     - pump_startup, at least 2.7 V
+     - 3.10
+     - 3.75
+     - 3.07
+     - 3.10
+     - 3.75
+     - met
+   * - pump
+     - open_ratio
+     - pump_open_circuit, stretch, at least 2.85
+     - 2.881
+     - 2.877
+     - 2.867
+     - 2.889
+     - 2.873
+     - met
+   * - pump
+     - vpp_max_v
+     - pump_vpp_max, printed
+     - 3.10
+     - 3.75
+     - 3.07
+     - 3.10
+     - 3.75
+     - printed
+   * - clkbuf
+     - idle_ua
+     - clkbuf_idle_current, printed
+     - 0.322
+     - 0.223
+     - 0.281
+     - 0.206
+     - 0.344
+     - printed
+   * - clkbuf
+     - gated_ua
+     - clkbuf_gated_current, printed
+     - 0.332
+     - 0.345
+     - 0.678
+     - 0.256
+     - 0.871
+     - printed
+   * - clkbuf
+     - highest hold phase while stopped (mV)
+     - no row
+     - 0.349
+     - 0.500
+     - 0.605
+     - 0.417
+     - 0.645
+     - phases held low
+
+No block stops working and no row is missed at any crossing. The pump runs took 211 to 241 s each, the clock buffer about 20 s, the comparator 12 s and the shifter 1 to 3 s.
+
+- **Shifter delay on settled edges.** The shifter bench first measured the three input cycles after power-up. The bootstrap nodes start below VDD and the restore pair charges them to VDD over about four cycles, so the blocking PMOS has more gate drive on the early edges than later. At VDD 1.32 V and VPP 2.3 V the bench read 2.39 ns at slow_cold while copies of its deck run for 40 cycles settled at 3.38 ns from the fifth edge. The bench now runs ten cycles, takes the delay over every edge, and takes the charge and static current on settled cycles. It reads 3.38 ns there at slow_cold and 3.24 ns at slow_cold_fast_passives.
+- **Slow loop delay.** loop_delay reads 284 ns at slow_hot and 270 ns at slow_cold_fast_passives, in line with 279 ns at slow_cold and 265 ns at typical in the same bench. The row holds at the three ff crossings, where VPP rises fastest and the overshoot budget uses it.
+- **Gated clock buffer current.** gated_ua is 0.871 uA at fast_hot_slow_passives against 0.822 uA at fast_hot. The row is printed only, and the hold current is judged at typical.
+- **Unregulated VPP.** The pump bench reaches 3.75 V at both 1.32 V ff crossings, as it does at fast_hot. This bench has no detector, so the figure is printed only.
+
 Solver settings
 ---------------
 
