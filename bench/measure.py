@@ -163,11 +163,49 @@ def vref_high(time, waves, vdd, limit=3.3):
     }
 
 
+def rewake(time, waves, vdd, driver_delay=200e-9):
+    """A wake cancelled by PD in RAMP, then a second wake from the charged rail."""
+    release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
+    cancel = next_edge(time, waves["pd"], vdd / 2, "rise", release, "PD rising in the first wake")
+    second = next_edge(time, waves["pd"], vdd / 2, "fall", cancel, "second PD release")
+    ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", second, "READY after the second release")
+    if cancel + driver_delay >= second:
+        raise MeasureError("PD is high for less than the synchroniser and driver delay")
+
+    # FIRST WAKE
+    first = (time >= release) & (time <= second)
+    ok_up = crossings(time, waves["vpp_ok"], vdd / 2, "rise")
+    ok_up = ok_up[(ok_up > release) & (ok_up < second)]
+    connected = crossings(time, waves["gate_en"], vdd / 2, "rise")
+    connected = connected[(connected > release) & (connected < second)]
+    ready_early = crossings(time, waves["ready"], vdd / 2, "rise")
+
+    # POWERED DOWN
+    asleep = (time >= cancel + driver_delay) & (time <= second)
+    figures = {
+        "ready_time_us": (ready_up - second) * 1e6,
+        "timeout_set": int(np.any(waves["timeout"] > vdd / 2)),
+        "vpp_peak_v": waves["vpp"].max(),
+        "gate_pd_max_v": waves["gate"][asleep].max(),
+        "gate_release_v": float(np.interp(second, time, waves["gate"])),
+        "vpp_at_pd_v": float(np.interp(cancel, time, waves["vpp"])),
+        "ramp_peak_v": waves["vpp"][first].max(),
+        "vpp_at_release_v": float(np.interp(second, time, waves["vpp"])),
+        "gate_en_at_pd_v": float(np.interp(cancel, time, waves["gate_en"])),
+        "first_connect": len(connected),
+        "first_ready": int(np.any((ready_early > release) & (ready_early < second))),
+    }
+    if len(ok_up):
+        figures["pd_after_vpp_ok_ns"] = (cancel - ok_up[0]) * 1e9
+    return figures
+
+
 BENCHES = {
     "wake": (wake, ["pd", "gate", "vpp", "ready"]),
     "hold": (hold, ["pd", "ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
     "powerdown": (powerdown, ["pd", "ready", "vpp", "tap", "i(vdd)", "i(vddseq)"]),
     "vref_high": (vref_high, ["pd", "timeout", "vpp", "gate"]),
+    "rewake": (rewake, ["pd", "gate", "vpp", "ready", "timeout", "vpp_ok", "gate_en"]),
 }
 
 

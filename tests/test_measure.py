@@ -281,3 +281,79 @@ def test_vref_high_garbled_file_fails(tmp_path):
     path = tmp_path / "vref_high.txt"
     path.write_text("time pd timeout vpp gate\n0 1.32 0 0 0\n1e-9 1.32 0 3.3V 0\n")
     assert measure.main(["vref_high", "--file", str(path), "--vdd", "1.32"]) == 1
+
+
+# WAKE CANCELLED IN RAMP
+
+def rewake_waves(cancel=3.2e-6, second=4.2e-6, ready_at=7.0e-6, ok_at=3.25e-6, connect_at=None, timeout_at=None):
+    time = np.linspace(0, 10e-6, 100001)
+    pd = step(time, 1e-6, VDD, 0) + step(time, cancel, 0, VDD) - step(time, second, 0, VDD)
+    vpp = np.interp(time, [0, 1e-6, 3.3e-6, 10e-6], [0, 0, 2.53, 2.4])
+    gate = np.zeros_like(time)
+    gate[(time > cancel + 50e-9) & (time < cancel + 150e-9)] = 0.4
+    gate[(time > cancel + 500e-9) & (time < cancel + 600e-9)] = 0.05
+    gate[time > second + 2e-6] = 2.5
+    ready = step(time, ready_at, 0, VDD)
+    timeout = np.zeros_like(time) if timeout_at is None else step(time, timeout_at, 0, VDD)
+    vpp_ok = step(time, ok_at, 0, VDD) - step(time, cancel + 2e-6, 0, VDD)
+    gate_en = step(time, second + 1.5e-6, 0, VDD)
+    if connect_at is not None:
+        gate_en += step(time, connect_at, 0, VDD) - step(time, connect_at + 50e-9, 0, VDD)
+    waves = {"pd": pd, "gate": gate, "vpp": vpp, "ready": ready, "timeout": timeout, "vpp_ok": vpp_ok,
+             "gate_en": gate_en}
+    return time, waves
+
+
+def test_rewake_known_answer():
+    figures = measure.rewake(*rewake_waves(), VDD)
+    assert figures["ready_time_us"] == pytest.approx(2.8, abs=0.01)
+    assert figures["timeout_set"] == 0
+    assert figures["vpp_peak_v"] == pytest.approx(2.53, abs=1e-3)
+    assert figures["gate_pd_max_v"] == pytest.approx(0.05)
+    assert figures["gate_release_v"] == pytest.approx(0.0)
+    assert figures["vpp_at_pd_v"] == pytest.approx(2.53 * 2.2 / 2.3, abs=2e-3)
+    assert figures["ramp_peak_v"] == pytest.approx(2.53, abs=1e-3)
+    assert figures["gate_en_at_pd_v"] == pytest.approx(0.0)
+    assert figures["first_connect"] == 0
+    assert figures["first_ready"] == 0
+    assert figures["pd_after_vpp_ok_ns"] == pytest.approx(-50, abs=1)
+
+
+def test_rewake_counts_from_second_release():
+    early = measure.rewake(*rewake_waves(second=4.2e-6), VDD)
+    late = measure.rewake(*rewake_waves(second=4.7e-6), VDD)
+    assert early["ready_time_us"] - late["ready_time_us"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_rewake_sees_connect_and_timeout():
+    figures = measure.rewake(*rewake_waves(connect_at=3.1e-6, ok_at=3.0e-6, timeout_at=8e-6), VDD)
+    assert figures["first_connect"] == 1
+    assert figures["timeout_set"] == 1
+    assert figures["pd_after_vpp_ok_ns"] == pytest.approx(200, abs=1)
+
+
+def test_rewake_without_second_release_fails():
+    time, waves = rewake_waves()
+    waves["pd"] = step(time, 1e-6, VDD, 0) + step(time, 3.2e-6, 0, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.rewake(time, waves, VDD)
+
+
+def test_rewake_without_ready_fails():
+    time, waves = rewake_waves()
+    waves["ready"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.rewake(time, waves, VDD)
+
+
+def test_rewake_missing_column_fails(tmp_path):
+    time, waves = rewake_waves()
+    del waves["gate_en"]
+    path = write(tmp_path / "rewake.txt", time, waves)
+    assert measure.main(["rewake", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
+def test_rewake_garbled_file_fails(tmp_path):
+    path = tmp_path / "rewake.txt"
+    path.write_text("time pd gate vpp ready timeout vpp_ok gate_en\n0 1.2 0 0 0 0 0 0\n1e-9 1.2 0 2.5V 0 0 0 0\n")
+    assert measure.main(["rewake", "--file", str(path), "--vdd", "1.2"]) == 1
