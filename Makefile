@@ -6,9 +6,10 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 PIP_STAMP := build/pip.stamp
 
-.PHONY: all netlists rtl psp103 layout layout-png test wake hold-plot shifter-plot sequencer-bench model-plots clean
+all: netlists rtl sequencer-netlist psp103 layout
 
-all: netlists rtl psp103 layout
+.PHONY: all netlists rtl sequencer-netlist psp103 layout layout-png test wake hold-plot shifter-plot sequencer-bench model-plots clean
+
 
 netlists: $(NETLISTS)
 
@@ -24,6 +25,28 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv
 	iverilog -g2012 -s sequencer -o $@ $^
 
 export PDK_ROOT ?= /opt/pdk
+
+# Synthesised sequencer on the kit's cells: the stock flow's synthesis, the netlist that flow/flow.py
+# places and routes, written as SPICE for the power-down and sequencer current benches
+FLOW_HOME ?= /opt/orfs/flow
+SEQUENCER_SYNTH := build/synth/results/ihp-sg13g2/huarail_sequencer/base/1_2_yosys.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+sequencer-netlist: build/netlist/huarail_sequencer.spice build/netlist/huarail_sequencer_probe.spice
+
+$(SEQUENCER_SYNTH): rtl/sequencer.sv rtl/clock_gate.sv flow/config.mk flow/constraint.sdc
+	rm -rf build/synth
+	mkdir -p build/synth
+	HUARAIL_ROOT=$(CURDIR) NUM_CORES=1 $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/build/synth synth > build/synth/synth.log 2>&1 || { tail -20 build/synth/synth.log; exit 1; }
+	@test -s $@ || { echo "the flow wrote no $@"; exit 1; }
+
+build/netlist/huarail_sequencer.spice: $(SEQUENCER_SYNTH) flow/spice_netlist.py
+	python3 flow/spice_netlist.py $< $(STDCELL_SPICE) $@
+
+# The same netlist with a 0 V source in each cell's VDD, for the leakage of each cell
+build/netlist/huarail_sequencer_probe.spice: $(SEQUENCER_SYNTH) flow/spice_netlist.py
+	python3 flow/spice_netlist.py --probe $< $(STDCELL_SPICE) $@
 
 # PSP103 with voltage limiting, built from the kit's source and the project's patch
 PSP103_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103

@@ -1,5 +1,6 @@
 * Huarail hold after wake, to the third burst start after READY
 .include $ROOT/spice/huarail.spice
+.include $ROOT/spice/sequencer_rtl.spice
 .include $ROOT/bench/macro_fixture.inc
 
 * Two whole hold cycles after READY fit in 1,720 clock cycles at 100 nA and 680 at 1 uA

@@ -1,5 +1,6 @@
 * Huarail wake with VREF held at VDD, 1 uA on VPP, 10 pF on GATE, run on to VPP under 3.3 V
 .include $ROOT/spice/huarail.spice
+.include $ROOT/spice/sequencer_rtl.spice
 .include $ROOT/bench/macro_fixture.inc
 
 .param vdd=1.32 iload=1u

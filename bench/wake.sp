@@ -1,5 +1,6 @@
 * Huarail wake from all nodes at 0 V, 1 uA on VPP, 10 pF on GATE
 .include $ROOT/spice/huarail.spice
+.include $ROOT/spice/sequencer_rtl.spice
 .include $ROOT/bench/macro_fixture.inc
 
 .param vdd=1.2 iload=1u

@@ -1,30 +1,12 @@
 * Huarail top level
+.include $ROOT/spice/sequencer_io.spice
 
 .subckt huarail VDD VDDSEQ VSS CLK PD RST_N VREF IBIAS VPP GATE READY TIMEOUT
 
 * SEQUENCER
-* The RTL runs in Icarus behind bridges, and kit buffers on the sequencer's own supply
-* give the analog blocks real edges. The input bridge has one threshold, because an
-* unknown level between two thresholds gives Icarus two posedges for one clock edge.
-* vpp_ok passes a kit buffer first: its slow edge at a single threshold made the bridge
-* chatter and the time step collapse.
-xbuf_ok vpp_ok_seq vpp_ok VDDSEQ VSS sg13g2_buf_1
-aseq_in [CLK RST_N PD vpp_ok_seq] [clk_d rst_n_d pd_d vpp_ok_d] huarail_in
-aseq [clk_d rst_n_d pd_d vpp_ok_d] [bias_en_d div_en_d pump_en_d boost_d assist_d gate_en_d ready_d timeout_d] huarail_sequencer
-aseq_out [bias_en_d div_en_d pump_en_d boost_d assist_d gate_en_d ready_d timeout_d]
-+ [bias_en_a div_en_a pump_en_a boost_a assist_a gate_en_a ready_a timeout_a] huarail_out
-.model huarail_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-.model huarail_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-.model huarail_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
-
-xbuf_bias bias_en bias_en_a VDDSEQ VSS sg13g2_buf_1
-xbuf_div div_en div_en_a VDDSEQ VSS sg13g2_buf_1
-xbuf_pump pump_en pump_en_a VDDSEQ VSS sg13g2_buf_1
-xbuf_boost boost boost_a VDDSEQ VSS sg13g2_buf_1
-xbuf_assist assist assist_a VDDSEQ VSS sg13g2_buf_1
-xbuf_gate gate_en gate_en_a VDDSEQ VSS sg13g2_buf_1
-xbuf_ready READY ready_a VDDSEQ VSS sg13g2_buf_2
-xbuf_timeout TIMEOUT timeout_a VDDSEQ VSS sg13g2_buf_2
+* A deck includes the logic, huarail_sequencer, from the RTL (spice/sequencer_rtl.spice) or from
+* the synthesised netlist (build/netlist/huarail_sequencer.spice).
+xsequencer CLK RST_N PD vpp_ok bias_en div_en pump_en boost assist gate_en READY TIMEOUT VDDSEQ VSS sequencer_io
 
 * PUMP
 * The assist unit runs with the boost pair in RAMP and alone in CONNECT until vpp_ok
