@@ -11,9 +11,7 @@ from decks import RunError, header_params, limited_init, simulate  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="A whole-circuit deck run with the voltage-limited PSP103, then measured")
-    parser.add_argument("bench", choices=["hold", "powerdown"])
-    parser.add_argument("--settle-us", type=float, default=4.0, help="power-down: settling after PD rises")
-    parser.add_argument("--window-us", type=float, default=100.0, help="power-down: averaging window")
+    parser.add_argument("bench", choices=["hold"])
     arguments = parser.parse_args()
     environment = dict(os.environ)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
@@ -30,10 +28,7 @@ def main():
 
     function, names = measure.BENCHES[arguments.bench]
     time, waves = measure.read_waveforms(folder / f"{arguments.bench}.txt", names)
-    extra = {}
-    if arguments.bench == "powerdown":
-        extra = {"settle": arguments.settle_us * 1e-6, "window": arguments.window_us * 1e-6}
-    figures = function(time, waves, float(vdd), **extra)
+    figures = function(time, waves, float(vdd))
     figures["cpu_s"] = seconds
     figures["simulated_us"] = time[-1] * 1e6
     for name, value in figures.items():

@@ -1,6 +1,6 @@
 * Huarail power-down at rest, then after a wake
 .include $ROOT/spice/huarail.spice
-.include $ROOT/build/netlist/huarail_sequencer.spice
+.include $ROOT/spice/sequencer_rtl.spice
 .include $ROOT/bench/macro_fixture.inc
 
 * PD is high from power-up and the clock is stopped until just before the release, so VPP
