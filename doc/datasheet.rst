@@ -145,12 +145,14 @@ The detector thresholds follow VREF at about 4.04 times (falling) and 4.14 times
 Results
 -------
 
-Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). "Schematic" figures come from transistor runs of the leaf schematics, with the sequencer's RTL in Icarus behind kit buffer cells. "Extraction" figures come from the drawn shifter and driver with their extracted wiring. Each figure can be rerun alone with ``signoff sim signoff/huarail.toml BENCH --corner CORNER``. The runs are:
+Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C). "Schematic" figures come from transistor runs of the leaf schematics, with the sequencer's RTL in Icarus behind kit buffer cells, except the sequencer's own figures, which run the synthesised sequencer on the kit's standard cells. "Extraction" figures come from the drawn shifter and driver with their extracted wiring. Each figure can be rerun alone with ``signoff sim signoff/huarail.toml BENCH --corner CORNER``. The runs are:
 
 - A: the whole ``signoff run signoff/huarail.toml`` of a clean-clone CI run of commit 6b55b44. All 36 hold runs ran through, 30 of them with mismatch. The final clean-clone CI run, of commit 88ed60f, gave every figure of this run unchanged.
 - B: ``signoff run signoff/core.toml`` of the same CI run.
 - C: the six nominal hold runs with the kit's PSP103, run as a plain deck on commit 6b55b44 beside run A's (design notes, Solver stops).
 - D: the nominal hold at typical with 1 uA on VPP and reltol 1e-5, ``signoff sim`` on commit 6b55b44 with a scratch configuration equal to ``signoff/huarail.toml`` but for the tolerance.
+- E: ``signoff sim signoff/huarail.toml`` of the benches that commit cd33704 and the three before it added or changed, each run alone on that tree: ``sequencer_current`` at typical, ``sequencer_leakage`` at fast_hot, ``rewake`` at fast_hot with 100 nA, and ``shifter`` at the three corners.
+- F: ``signoff sim signoff/core.toml shifter`` on the same tree.
 
 The hold figures come from PSP103 rebuilt by make from the kit's source with voltage limiting, because with the kit's build a wild Newton iterate ends some hold runs in a NaN (design notes, Solver stops). The limiting changes only the solver's iterates. On the six nominal hold runs the two builds give READY within 10 ps, VPP's extremes within 0.14 mV and the hold current within 0.01% (runs A and C), except at fast_hot with 100 nA, where a flip of the clock buffer's gating flip-flop that the limited build's solution makes with no input to flip it adds one pump pulse and 1.0% to the hold current. Every other figure comes from the kit's PSP103.
 
@@ -235,41 +237,76 @@ The hold figures come from PSP103 rebuilt by make from the kit's source with vol
      - 28.9
      - schematic
      - A
-   * - Sequencer's output cells in power-down (nA)
+   * - Sequencer's nine kit buffers in the power-down run (nA)
      - printed
      - 
      - 
      - 63.3
      - schematic
      - A
-   * - Shifter delay, VDD 1.08 V, VPP 2.7 V, first edge included (ns)
-     - at most 5
+   * - Sleep current of the macro, analog blocks and sequencer (nA)
+     - printed
      - 
-     - 1.11
      - 
-     - extraction
-     - B
-   * - Shifter delay at VPP 3.0 V, and at VDD 1.32 V with VPP 2.3 V (ns)
-     - at most 5
+     - 1533
+     - schematic
+     - A, E
+   * - Sequencer leakage at rest, synthesised netlist and its kit buffers: whole, largest cell (nA)
+     - printed
      - 
-     - 1.09, 2.39
+     - 
+     - 1504, 20.9
+     - schematic
+     - E
+   * - Sequencer current from VDDSEQ through a wake, and in ON with its clock gated (uA)
+     - printed
+     - 24.9, 0.273
+     - 
      - 
      - schematic
-     - A
-   * - Shifter VPP charge per full cycle (pC)
+     - E
+   * - Hold current of the macro, sequencer in ON included, 100 nA on VPP (uA)
+     - printed
+     - 2.35
+     - 
+     - 
+     - schematic
+     - A, E
+   * - Re-wake after PD at the RAMP peak, 100 nA on VPP: READY after the second release (us), VPP peak (V), GATE while PD is high (mV), TIMEOUT set
+     - READY at most 10, VPP at most 3.0, GATE within 100 mV, TIMEOUT never
+     - 
+     - 
+     - 2.83, 2.653, 0.002, never
+     - schematic
+     - E
+   * - Shifter delay, VDD 1.08 V, VPP 2.7 V, every edge of ten cycles from power-up (ns)
+     - at most 5
+     - 
+     - 1.13
+     - 
+     - extraction
+     - F
+   * - Shifter delay at VPP 3.0 V, and at VDD 1.32 V with VPP 2.3 V, every edge (ns)
+     - at most 5
+     - 
+     - 1.09, 3.38
+     - 
+     - schematic
+     - E
+   * - Shifter VPP charge per full cycle, settled (pC)
      - at most 0.5
-     - 0.085
-     - 0.131
+     - 0.083
+     - 0.123
      - 0.094
      - extraction
-     - B
+     - F
    * - Shifter static current from VPP (nA)
      - at most 1
      - 0.16
-     - 0.07
+     - 0.03
      - 0.26
      - schematic
-     - A
+     - E
    * - Pump VPP 10 us after start, unregulated (V)
      - at least 2.7
      - 3.435
@@ -362,6 +399,8 @@ The hold figures come from PSP103 rebuilt by make from the kit's source with vol
      - flow
      - A
 
+The macro's own figures add the sequencer to the analog blocks. Its sleep current at fast_hot is the analog blocks' power-down current from the power-down run plus the synthesised sequencer's leakage at rest from its own bench, and the sequencer's part dominates it. The nine kit buffers of the sequencer read the same in both runs (63.3 nA). The design notes (Sequencer on the kit's cells) give a sleep switch that would cut the sequencer's part to about 90 nA. The macro's hold current at typical with 100 nA on VPP is the hold run's VDD current (run A) plus the sequencer's current in ON with its clock gated (run E). The sequencer draws its wake current only for the few microseconds of a wake.
+
 The hold figures carry a numerical uncertainty. Run D, at reltol 1e-5 against the configured 1e-4, gave at typical with 1 uA a hold current 1.50% higher (5.893 against 5.807 uA), VPP's peak 6.5 mV higher (2.554 against 2.548 V), its lowest point 0.2 mV lower and READY the same within 10 ps. The flip of the gating flip-flop in the limited build's solution adds about 1 pC drawn from VDD where it occurs: 1.0% of the hold current at fast_hot with 100 nA, and about 1.2% in typical sample 8 of the runs with mismatch, the only other of the 36 hold runs of run A where a scan of the VDD current finds one. Both flips come after VPP's lowest point and before the next burst, so they move VPP's extremes by less than 0.5 mV. The hold current is therefore known to within about 2.5%, and VPP's extremes to within about 7 mV.
 
 Open items
@@ -371,8 +410,8 @@ Every open item stands in ``signoff/pending``, and the failures met on the way a
 
 - **Dead reference.** With VREF held at VDD the pump runs unregulated until TIMEOUT. VPP peaks at 3.72 V and stays above the 3.3 V rating of the hv devices for 28.6 us at fast_hot, while GATE stays at 0 V (review RV5).
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
-- **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. The wake time meets its 5 us goal at every corner.
-- **Not built yet.** The picture of the model's wake time against the transistors over load and clock, the sequencer's own ON and OFF currents from its synthesised netlist (the hold and power-down figures count only its kit output cells), the whole-circuit re-wake after a cancelled RAMP, and the block benches at the crossings of the ranges.
+- **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. READY cannot come before the 32 cycles of CONNECT, 5.65 us after release at slow_cold, so no change to the pump reaches that goal (review RV11). The wake time meets its 5 us goal at every corner.
+- **Sequencer leakage.** The synthesised sequencer leaks 1504 nA at rest at fast_hot, against 28.9 nA for the analog blocks. A sleep switch for its logic is described in the design notes (Sequencer on the kit's cells) and is not built. The power-down bench still runs the sequencer's RTL, because with the synthesised netlist it takes about 45 CPU minutes and would end CI at about 105 minutes (``signoff/pending``).
 - **CI time.** The whole CI run takes about 441 to 478 CPU minutes (78.9 minutes on six cores in run A, 66.8 minutes on eight in the final clean-clone CI run of commit 88ed60f), so a two-core machine needs about 221 to 239 minutes against the 100 minute aim (review RV9).
 
 Plots

@@ -159,6 +159,19 @@ Sequencer and top level
 
   The deck stops the clock 300 cycles after power-up, once the sequencer sits in OFF with TIMEOUT set. Its own clock gate and the clock buffer's sleep switch are then shut, so only the decay on the load remains. The decay runs with a 20 ns largest step. Against a run with a 1 ns largest step to 50 us, the peak moved by 0.8 mV and the time above 3.3 V by 0.05 us. The run still takes 410 s of CPU, over the 5 minutes planned for one whole-circuit run, because the four units pump unregulated for 12.4 us at about 300 time points a cycle. ``reltol=3e-4`` in the deck stopped it with "timestep too small" at 2.70 us on the same ``isolbox`` junction, so the tolerance stays as configured.
 
+- **Re-wake after a cancelled RAMP.** *rewake at fast_hot* with 100 nA on VPP raises PD where VPP reaches the upper threshold in RAMP, holds it for 1 us and releases it again. The stop that places the pulse follows the design, so the case stays at the RAMP peak if the ramp moves. PD passes its synchroniser about 130 ns later, and the pump boosts until then, so VPP peaks at 2.653 V. The wake goes from RAMP to DRAIN without CONNECT, and GATE stays at 0 V. At 100 nA VPP is still near 2.60 V at the second release, and the second wake records the comparator low while the divider is discharged, as a re-wake with the rail charged must. READY comes 2.83 us after the second release, and TIMEOUT is never set. With PD raised right at the comparator's edge (``--at vtrip=2.64``) the first wake still goes to DRAIN, READY comes after 2.72 us and VPP peaks at 2.715 V. No design failure was found.
+- **READY after the charge share (RV11).** READY cannot come earlier than 32 cycles after CONNECT begins, because CONNECT lasts at least that long to outlast the comparator's late fall after the share (*READY on a stale vpp_ok*, above). At slow_cold CONNECT begins 4.00 us after release (*wake at slow_cold*, GATE leaving 0 V in the waveforms of the final clean-clone CI run of commit 88ed60f), so READY comes at 5.65 us at the earliest, over the 5 us stretch goal, whatever the pump does after the share. An assist unit running ungated for a few cycles at the start of CONNECT would remove the stall of VPP at about 2.24 V, which lasts about 0.7 us there, and would bring READY from 6.60 us to about 5.9 us. It needs a new clock buffer input and sequencer output, and it pumps open loop at every corner, where the share and the pump strength differ. Shortening CONNECT to reach 5 us would bring back READY on a stale vpp_ok. We made no change, and ``ready_time_stretch`` stays listed.
+
+Sequencer on the kit's cells
+----------------------------
+
+``make`` synthesises the sequencer with the stock flow's synthesis step, from the same configuration that ``flow/flow.py`` places and routes, and ``flow/spice_netlist.py`` writes the netlist as SPICE on the kit's standard cells (178 cells, 38 of them flip-flops). Each net carries 1 fF of wire per pin, close to the mean of 3.2 fF of the routed nets of this block in the flow's SPEF. The current and leakage benches run this netlist. The whole-circuit benches keep the RTL in Icarus behind the same kit cells (``spice/sequencer_io.spice``), because the netlist alone costs about 18 ms of CPU for each Newton iteration (a 0.6 us trial of the current bench at typical). The power-down bench with the netlist is still open (below), so ``sequencer_leakage`` counts the nine kit buffers, and the whole sequencer's leakage at rest comes from the leakage bench.
+
+- **Run time.** The power-down bench took over 30 minutes with the netlist in place of the RTL and was stopped by signoff's time-out. signoff starts the runs in the order of the rows, and the power-down rows come after the 36 hold runs, so in the final clean-clone CI run of commit 88ed60f that bench started 48 minutes in. With a 45 minute run there, CI would take about 105 minutes on eight cores.
+- **Power-down run stopped in its wake.** With the netlist, *powerdown at fast_hot* stopped with "timestep too small" at 602.6 us, 2.1 us after the release, on the diode of the hold unit's second stage (``xdut.xhold.xd2.xdpwdnw``), after 37 CPU minutes. The same bench with the RTL runs through, so this is the stop of RV8 met at another place, where the solver's path moved with the added devices. The bench has not yet been run to its end with the PSP103 built with voltage limiting, as the hold bench uses it (Solver stops). A trial with a 10 us rest in place of 600 us was ended after 52 minutes, before its end, to leave the cores to CI. The power-down bench therefore keeps the RTL, and the bench with the netlist stays in ``signoff/pending``. KLU in place of Sparse gained only 10% on a 0.6 us trial of the current bench (77 s against 85 s), because the PSP103 evaluations dominate. The current bench runs a shortened wake, 7 us in all, and only at typical.
+- **Leakage by cell.** ``bench/sequencer_leakage.sp`` holds the netlist at rest in OFF with PD high and the clock stopped, and draws each cell's VDD through its own 0 V source. At fast_hot the sequencer leaks 1504 nA, of which 1441 nA are the synthesised cells and 63 nA the nine kit buffers around them (*sequencer_leakage at fast_hot*). Each ``sg13g2_dfrbpq_1`` leaks 20.9 nA, the largest of any cell, and the 38 flip-flops and the clock gate's latch hold 56% of the cells' leakage. The largest gates are the ``sg13g2_nor2_1`` (23 cells, 71.5 nA) and ``sg13g2_a21oi_1`` (16 cells, 61.8 nA). The run folder's ``leakage.md`` lists them all.
+- **Cutting the sleep current.** In OFF with PD high every register of the sequencer holds its reset value, so nothing needs to be kept there. The logic could sit behind a thick-oxide PMOS header, as the clock buffer does, switched off once DRAIN has ended with PD high and on again when PD falls, with the reset held until the switched supply is up and the eight outputs clamped low meanwhile. What stays on is the PD input cell and the switch's control (about 26 nA at fast_hot, from the cells of the same types in the table), the nine kit buffers (63 nA) and the switch's own leakage. The clock buffer's 600 um switch leaves that whole block at 11 nA at fast_hot, and a switch for the sequencer's average wake current can be far smaller, so about 1 nA is a fair figure. The sequencer would then leak about 90 nA instead of 1504 nA, and the macro's sleep current would fall from about 1.53 uA to about 0.12 uA. The cost is one to three clock cycles for the switched supply to come up, which fit inside SETTLE, and one more state of the power-down sequence. It is not built.
+
 Layout
 ------
 
@@ -660,6 +673,18 @@ Each bench runs single-threaded. The times below come from the clean-clone CI ru
      - each corner
      - 6 us
      - about 1
+   * - rewake, 100 nA
+     - fast_hot
+     - 7.3 us
+     - 146 (wall, alone, before CI)
+   * - sequencer_current
+     - typical
+     - 7 us
+     - 1594 (wall, beside CI)
+   * - sequencer_leakage
+     - fast_hot
+     - 20 us
+     - 47 (wall, beside CI)
    * - model (with its block runs)
      - typical
      - 

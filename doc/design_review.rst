@@ -187,15 +187,15 @@ The landed design was read again after the drawn core and the model were in: the
    * - RV10
      - The sequencer's leakage is reported from the eight kit buffers on its supply (63 nA at fast_hot at rest), not from the synthesised sequencer, whose leakage at fast_hot is expected near 1.3 uA, some fifty times the analog blocks' 27.5 nA.
      - medium
-     - Open. The synthesised netlist at transistor level in the power-down bench, and its ON current beside the hold figure.
-     - Printed rows of that bench, open (``sequencer_current``).
-     - no
+     - Partly mended. The synthesised netlist runs on the kit's cells in a current bench, which prints its current through a wake, in ON with its clock gated and back in OFF, and in a leakage bench, which prints its leakage at rest cell by cell. The power-down bench still runs the RTL, so ``sequencer_leakage`` counts the kit buffers only (``sequencer_in_powerdown`` in ``signoff/pending``). The datasheet gives the macro's sleep current as the analog blocks plus the sequencer, and the design notes (Sequencer on the kit's cells) give a sleep switch for the sequencer's logic, estimated at about 90 nA of sequencer leakage against 1504 nA. The switch is not built.
+     - Rows ``sequencer_on_current``, ``sequencer_wake_current``, ``sequencer_cells_leakage`` and ``sequencer_cells_ready`` in run E of the datasheet.
+     - yes
    * - RV11
      - After the charge share at CONNECT, VPP sits at 2.27 V for 0.55 us at typical before the assist unit starts, because the comparator's output falls on its 25 nA sink. READY misses its 5 us stretch goal at slow_cold (6.60 us).
      - low
-     - Open. One option is an assist unit that runs ungated for a few cycles at the start of CONNECT, where VPP is known to lie under the window.
-     - ``ready_time_stretch``, listed in ``signoff/pending``.
-     - no
+     - None. READY cannot come before the 32 cycles that CONNECT lasts to outlast the comparator's late fall, which at slow_cold is 5.65 us after release, so no change to the assist unit reaches the goal. An ungated assist unit would bring READY to about 5.9 us with a new clock buffer input and open-loop pumping (design notes, READY after the charge share).
+     - ``ready_time_stretch``, listed in ``signoff/pending``. CONNECT's start read from the slow_cold wake waveforms of the final clean-clone CI run of commit 88ed60f.
+     - yes
    * - RV12
      - This table marked RV2 as covered while both mismatch rows were unmeasured.
      - low
