@@ -200,12 +200,101 @@ def rewake(time, waves, vdd, driver_delay=200e-9):
     return figures
 
 
+def high_widths(time, value, level, low, start):
+    """Widths at level of the pulses of value that rise through low after start and fall through it again.
+
+    A pulse that never reaches level (a runt) has width 0. A pulse still high at the end is left out.
+    """
+    rises = crossings(time, value, low, "rise")
+    falls = crossings(time, value, low, "fall")
+    half_rises = crossings(time, value, level, "rise")
+    half_falls = crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises[rises > start]:
+        later = falls[falls > rise]
+        if not len(later):
+            continue
+        up = half_rises[(half_rises > rise) & (half_rises < later[0])]
+        down = half_falls[(half_falls > rise) & (half_falls < later[0])]
+        widths.append(down[-1] - up[0] if len(up) and len(down) else 0.0)
+    return np.array(widths)
+
+
+def gaps_before(rises, other_rises, other_falls, end):
+    """For each rise, the time since the other signal last fell; negative where the other is still high.
+
+    The other signal's fall that counts is the first one after its latest rise before this rise, or its
+    latest fall where it has not risen before; a fall that never comes counts at end. Rises before the
+    other signal has ever been high are left out.
+    """
+    gaps = []
+    for rise in rises:
+        earlier = other_rises[other_rises < rise]
+        if len(earlier):
+            later = other_falls[other_falls > earlier[-1]]
+            gaps.append(rise - (later[0] if len(later) else end))
+            continue
+        earlier = other_falls[other_falls < rise]
+        if len(earlier):
+            gaps.append(rise - earlier[-1])
+    return np.array(gaps)
+
+
+def clkbuf(time, waves, vdd, off_level=0.1):
+    """Phases of the hold unit after the input gate opens at points across the clock cycle.
+
+    An opening is a falling VPP_OK. A phase is a pulse above off_level of vdd; its width is read at vdd/2,
+    and one that never reaches vdd/2 counts as 0. The non-overlap runs from one phase falling through
+    off_level of vdd to the other rising through it, negative where they overlap.
+    """
+    openings = crossings(time, waves["vpp_ok"], vdd / 2, "fall")
+    clock = crossings(time, waves["clk"], vdd / 2, "rise")
+    if not len(openings):
+        raise MeasureError("VPP_OK never falls, so the gate never opens")
+    if len(clock) < 3:
+        raise MeasureError("fewer than three clock edges")
+    period = np.median(np.diff(clock))
+
+    # OPENING POINTS IN THE CYCLE
+    positions = []
+    for opening in openings:
+        before = clock[clock <= opening]
+        if not len(before) or opening - before[-1] > 1.5 * period:
+            raise MeasureError(f"no clock edge in the cycle before the opening at {opening * 1e6:.3f} us")
+        positions.append((opening - before[-1]) / period % 1.0)
+    positions = np.sort(positions)
+    spacing = np.diff(np.concatenate((positions, [positions[0] + 1.0])))
+
+    # PHASES AFTER THE FIRST OPENING
+    start = openings[0]
+    low = off_level * vdd
+    widths = np.concatenate([high_widths(time, waves[name], vdd / 2, low, start) for name in ("ph1h", "ph2h")])
+    if not len(widths):
+        raise MeasureError("no whole phase after the gate opens")
+    edges = {name: (crossings(time, waves[name], low, "rise"), crossings(time, waves[name], low, "fall"))
+             for name in ("ph1h", "ph2h")}
+    rises1, falls1 = edges["ph1h"]
+    rises2, falls2 = edges["ph2h"]
+    gaps = np.concatenate((gaps_before(rises1[rises1 > start], rises2, falls2, time[-1]),
+                           gaps_before(rises2[rises2 > start], rises1, falls1, time[-1])))
+    if not len(gaps):
+        raise MeasureError("no phase follows the other after the gate opens")
+    return {
+        "openings": len(openings),
+        "opening_spacing_ns": spacing.max() * period * 1e9,
+        "phases": len(widths),
+        "shortest_phase_ns": widths.min() * 1e9,
+        "nonoverlap_ns": gaps.min() * 1e9,
+    }
+
+
 BENCHES = {
     "wake": (wake, ["pd", "gate", "vpp", "ready"]),
     "hold": (hold, ["pd", "ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
     "powerdown": (powerdown, ["pd", "ready", "vpp", "tap", "i(vdd)", "i(vddseq)"]),
     "vref_high": (vref_high, ["pd", "timeout", "vpp", "gate"]),
     "rewake": (rewake, ["pd", "gate", "vpp", "ready", "timeout", "vpp_ok", "gate_en"]),
+    "clkbuf": (clkbuf, ["clk", "vpp_ok", "ph1h", "ph2h"]),
 }
 
 

@@ -357,3 +357,108 @@ def test_rewake_garbled_file_fails(tmp_path):
     path = tmp_path / "rewake.txt"
     path.write_text("time pd gate vpp ready timeout vpp_ok gate_en\n0 1.2 0 0 0 0 0 0\n1e-9 1.2 0 2.5V 0 0 0 0\n")
     assert measure.main(["rewake", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
+# CLOCK BUFFER INPUT GATE
+
+PERIOD = 50e-9
+
+
+def pulses(time, starts, width, edge=0.2e-9):
+    """A 0 to VDD pulse of the given width (at VDD/2) from each start, with linear edges."""
+    value = np.zeros_like(time)
+    for start in starts:
+        rise = step(time, start - edge / 2, 0, VDD, edge)
+        fall = step(time, start + width - edge / 2, 0, VDD, edge)
+        value = np.maximum(value, rise - fall)
+    return value
+
+
+def clkbuf_waves(fractions, width=23e-9, gap=2e-9, cycles=3):
+    """Openings at the given fractions of the cycle, each followed by whole phases one after the other."""
+    time = np.arange(0, (len(fractions) * 8 + 4) * PERIOD, 0.02e-9)
+    clk = pulses(time, np.arange(0, time[-1], PERIOD), PERIOD / 2)
+    vpp_ok = np.full_like(time, VDD)
+    ph1_starts, ph2_starts = [], []
+    for k, fraction in enumerate(fractions):
+        opening = (8 * k + 1 + fraction) * PERIOD
+        vpp_ok = np.minimum(vpp_ok, VDD - pulses(time, [opening], 3 * PERIOD))
+        first = (8 * k + 2) * PERIOD
+        ph1_starts += [first + n * PERIOD + gap for n in range(cycles)]
+        ph2_starts += [first + n * PERIOD + PERIOD / 2 + gap for n in range(cycles)]
+    return time, {"clk": clk, "vpp_ok": vpp_ok, "ph1h": pulses(time, ph1_starts, width),
+                  "ph2h": pulses(time, ph2_starts, width)}
+
+
+def test_clkbuf_known_answer():
+    time, waves = clkbuf_waves([(k + 0.5) / 12 for k in range(12)])
+    figures = measure.clkbuf(time, waves, VDD)
+    assert figures["openings"] == 12
+    assert figures["opening_spacing_ns"] == pytest.approx(PERIOD / 12 * 1e9, abs=0.05)
+    assert figures["phases"] == 72
+    assert figures["shortest_phase_ns"] == pytest.approx(23.0, abs=0.01)
+    # 2 ns between edges at VDD/2, less 0.8 of a 0.2 ns edge between the 10% points
+    assert figures["nonoverlap_ns"] == pytest.approx(2.0 - 0.16, abs=0.01)
+
+
+def test_clkbuf_spacing_shows_the_widest_gap_of_the_sweep():
+    time, waves = clkbuf_waves([0.05, 0.1, 0.15, 0.6])
+    assert measure.clkbuf(time, waves, VDD)["opening_spacing_ns"] == pytest.approx(0.45 * PERIOD * 1e9, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["ph1h", "ph2h"])
+def test_clkbuf_short_phase_in_either_phase(name):
+    time, waves = clkbuf_waves([0.25, 0.75])
+    rise = measure.crossings(time, waves[name], VDD / 2, "rise")[3]
+    waves[name] = np.where((time > rise + 10e-9) & (time < rise + 30e-9), 0.0, waves[name])
+    assert measure.clkbuf(time, waves, VDD)["shortest_phase_ns"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_clkbuf_runt_phase_counts_as_zero():
+    time, waves = clkbuf_waves([0.25, 0.75])
+    runt = (time > 9.05 * PERIOD) & (time < 9.1 * PERIOD)
+    waves["ph1h"] = np.where(runt, 0.4, waves["ph1h"])
+    assert measure.clkbuf(time, waves, VDD)["shortest_phase_ns"] == 0.0
+
+
+@pytest.mark.parametrize("late", ["ph1h", "ph2h"])
+def test_clkbuf_overlap_in_either_order_is_negative(late):
+    time, waves = clkbuf_waves([0.25, 0.75])
+    rise = measure.crossings(time, waves[late], VDD / 2, "rise")[1]
+    waves[late] = np.where((time > rise - 3e-9) & (time < rise), VDD, waves[late])
+    # rises 3 ns early in one step; the other falls 2 ns before the old rise, its 10% point 0.08 ns later
+    assert measure.clkbuf(time, waves, VDD)["nonoverlap_ns"] == pytest.approx(-1.08, abs=0.02)
+
+
+def test_clkbuf_ignores_phases_before_the_first_opening():
+    time, waves = clkbuf_waves([0.25, 0.75])
+    waves["ph1h"] = np.maximum(waves["ph1h"], pulses(time, [0.2 * PERIOD], 2e-9))
+    assert measure.clkbuf(time, waves, VDD)["shortest_phase_ns"] == pytest.approx(23.0, abs=0.01)
+
+
+def test_clkbuf_without_opening_fails():
+    time, waves = clkbuf_waves([0.25])
+    waves["vpp_ok"] = np.full_like(time, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.clkbuf(time, waves, VDD)
+
+
+def test_clkbuf_without_phases_fails():
+    time, waves = clkbuf_waves([0.25])
+    waves["ph1h"] = np.zeros_like(time)
+    waves["ph2h"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.clkbuf(time, waves, VDD)
+
+
+def test_clkbuf_missing_column_fails(tmp_path):
+    time, waves = clkbuf_waves([0.25])
+    del waves["ph2h"]
+    path = write(tmp_path / "clkbuf.txt", time, waves)
+    assert measure.main(["clkbuf", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
+def test_clkbuf_garbled_file_fails(tmp_path):
+    path = tmp_path / "clkbuf.txt"
+    path.write_text("time clk vpp_ok ph1h ph2h\n0 0 1.2 0 0\n1e-9 0 1.2 high 0\n")
+    assert measure.main(["clkbuf", "--file", str(path), "--vdd", "1.2"]) == 1
