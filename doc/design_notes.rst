@@ -15,6 +15,43 @@ Pump
 - **Sleep switch too small.** At 200 um the switched rail of the clock buffer dipped 0.35 V on the boost edges, and the phase rise time was 3.2 ns. The switch is 600 um wide, and the clock buffer's power-down current is still 11 nA at fast_hot (scratch deck with the final switch), against a 40 nA budget.
 - **Dead time costs open-circuit voltage.** While both phases are low, the cross-coupled PMOS conducts from the output back into both flying nodes. In one unit the open ratio fell from 2.894 at 0.5 ns of dead time to 2.817 at 4 ns. The dead time is about 2 ns, and the PMOS switches were narrowed from 6 to 4 um per pF. This raised open_ratio at fast_hot from 2.848 to 2.863 (*pump at fast_hot*).
 
+Quiet hold
+----------
+
+Between bursts the clock buffer took every CLK edge: its input inverter, the enable latches' clocked keepers and the phase NANDs switched about 12 fF a cycle (DR8), and the buffer drew 0.32 uA at typical with the pump gated (run A of the datasheet). An input gate now passes CLK to the latches only while the pump may run.
+
+- **A plain gate cuts phases.** A kit and2 of CLK and not vpp_ok in front of the buffer saved about 0.19 uA in the nominal 1 uA hold at typical but raised VPP's peak by 18 mV (review RV16): an asynchronous gate lets through an edge at any point of the cycle, and shutting it while CLK is high cuts the phase that runs.
+- **Gate that acts only while CLK is low.** gclkb is NAND(CLK, open), and the former input inverter makes gclk from it. open comes from a set-reset latch of two NOR gates, set by NOR(CLK, enb) and reset by NOR(CLK, x2, e1, openb). Both act only while CLK is low, when gclkb is high whatever open does, so opening or shutting never moves the latches' clock. While the gate is shut gclk stays low, so latch 1 is transparent and follows the enable. When the comparator trips and enb falls, the gate opens at once if CLK is low, or when it falls, and the next rising CLK starts the first phase, the same edge that started it before the gate. The gate shuts in the first low CLK after latch 1 has dropped the enable (e1 low) and latch 2 has held phase 2 off (x2 low), so both phases have stayed low for a whole cycle.
+- **What CLK still moves.** With the gate shut CLK reaches only gate inputs: the NAND, whose CLK device sits next to its held output and whose stack node charges once, and one input of each NOR, at the output end of its stack. The devices are minimum or near it, with the reason beside each in the schematic.
+- **Openings across the cycle.** The ``clkbuf`` bench opens the gate twelve times, each 1/12 of a cycle later against CLK than the one before, with the hold unit's drivers loaded by the pump units, and reads every phase after the first opening. A phase that rises through 10% of VDD but never reaches VDD/2 would count as a runt of width 0. Figures from *clkbuf* at each corner on the tree of commit 50e6920, with the ungated buffer's current from run A:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Gated current (uA), ungated in run A
+       - Shortest phase (ns)
+       - Smallest non-overlap (ns)
+       - Widest gap between opening points (ns)
+     * - typical
+       - 0.067, 0.321
+       - 23.45
+       - 1.26
+       - 4.17
+     * - slow_cold
+       - 0.035, 0.295
+       - 22.93
+       - 1.62
+       - 4.17
+     * - fast_hot
+       - 0.548, 0.822
+       - 23.64
+       - 1.14
+       - 4.17
+
+  At fast_hot the gated current is the leakage of the powered drivers at 85 C. Every phase after an opening is a whole half cycle less the non-overlap, so no opening point cuts or shortens one.
+- **Current with PUMP_EN low is static.** With PUMP_EN low the buffer's switched rail is off and floats at 0.57 V, and the bench reads about 0.23 uA from VDD at every corner, as before the gate. A scratch copy of the deck at typical with CLK held low read 0.2419 uA against 0.2420 uA with CLK running, so this current is not switching and the gate cannot remove it. Its path was not traced. In power-down the macro's VPP is at rest and the power-down bench reads the whole macro's current.
+
 Detector
 --------
 
