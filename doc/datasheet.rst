@@ -1,7 +1,7 @@
 Huarail datasheet
 =================
 
-Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2 V core supply and drives the gate of a thick-oxide NMOS header that power-gates an accelerator tile. When PD falls, a tripler charges VPP, the header gate (GATE) is connected to it through a bootstrapped current-blocking level shifter and an hv driver, and READY rises once VPP has recovered from the charge share. In hold, a switched rhigh divider and a hysteretic comparator gate the pump's clock, so VPP stays between the detector's thresholds while only the hold unit pumps in short bursts. When PD rises, GATE is pulled low first, then the pump and the divider stop.
+Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2 V core supply and drives the gate of a thick-oxide NMOS header that power-gates an accelerator tile. When PD falls, a tripler charges VPP, the header gate (GATE) is connected to it through a bootstrapped current-blocking level shifter and an hv driver, and READY rises once VPP has recovered from the charge share. In hold, a switched rhigh divider and a hysteretic comparator gate the pump's clock, so VPP stays between the detector's thresholds while only the hold unit pumps in short bursts. Between bursts an input gate keeps CLK out of the clock buffer's latches; it opens while CLK is low once the comparator asks for a burst, and shuts once both phases have stayed low for a whole cycle, so it never starts or cuts a phase (quiet hold). When PD rises, GATE is pulled low first, then the pump and the divider stop.
 
 Function
 --------

@@ -554,6 +554,192 @@ In quiet hold with the pump gated, each clock cycle takes about 130 time points:
 
 We also tried a smooth clock source without breakpoints (a sine, and a tanh of a sine, into the kit buffer), which stopped during the supply ramp. The run time of the first cut therefore stands, and the two-core CI time stays open.
 
+Converged references
+--------------------
+
+The configured hold figures are not the truth either (review RV13), so solver settings are judged against a converged reference: the six nominal hold runs at reltol 1e-5 on the gated circuit. A setting may stay only if, on those six runs, VPP's extremes lie within 10 mV, the hold current within 3% and READY within 50 ns of the reference, and every run of a whole CI runs through with it. Each run below is ``signoff sim signoff/huarail.toml hold --corner CORNER --at iload=LOAD --samples 0`` in its own scratch copy of the tree of commit 50e6920, whose ``signoff/huarail.toml`` differs only in ``spice.options`` (and, for the fast_hot runs with 100 nA, in the clock buffer's latch nodes saved for review RV15). The 24 runs ran seven at a time on an eight-core machine, one a core, so their CPU times compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - Settings
+     - READY (us)
+     - Lowest VPP (V)
+     - Highest VPP (V)
+     - Hold current (uA)
+     - CPU (s)
+   * - typical, 100 nA
+     - reltol 1e-5
+     - 4.8015
+     - 2.4267
+     - 2.5584
+     - 1.9029
+     - 1833
+   * - typical, 100 nA
+     - configured (xtrtol 7)
+     - 4.7515
+     - 2.4266
+     - 2.5551
+     - 1.8782
+     - 1023
+   * - typical, 100 nA
+     - xtrtol 20
+     - 4.7516
+     - 2.4266
+     - 2.5667
+     - 1.8544
+     - 891
+   * - typical, 100 nA
+     - xtrtol 35
+     - 4.7516
+     - 2.4266
+     - 2.5593
+     - 1.8364
+     - 831
+   * - typical, 1 uA
+     - reltol 1e-5
+     - 4.8515
+     - 2.4148
+     - 2.5540
+     - 5.7507
+     - 878
+   * - typical, 1 uA
+     - configured (xtrtol 7)
+     - 4.8515
+     - 2.4149
+     - 2.5474
+     - 5.6645
+     - 473
+   * - typical, 1 uA
+     - xtrtol 20
+     - 4.8516
+     - 2.4151
+     - 2.5583
+     - 5.5914
+     - 385
+   * - typical, 1 uA
+     - xtrtol 35
+     - 4.8016
+     - 2.4150
+     - 2.5557
+     - 5.5217
+     - 352
+   * - slow_cold, 100 nA
+     - reltol 1e-5
+     - 6.4516
+     - 2.4278
+     - 2.5187
+     - 1.7199
+     - 1824
+   * - slow_cold, 100 nA
+     - configured (xtrtol 7)
+     - 6.4516
+     - 2.4279
+     - 2.5259
+     - 1.6910
+     - 1095
+   * - slow_cold, 100 nA
+     - xtrtol 20
+     - 6.4016
+     - 2.4279
+     - 2.5217
+     - 1.6686
+     - 909
+   * - slow_cold, 100 nA
+     - xtrtol 35
+     - 6.3517
+     - 2.4280
+     - 2.5258
+     - 1.6500
+     - 825
+   * - slow_cold, 1 uA
+     - reltol 1e-5
+     - 6.6016
+     - 2.4130
+     - 2.5110
+     - 5.9567
+     - 1030
+   * - slow_cold, 1 uA
+     - configured (xtrtol 7)
+     - 6.6017
+     - 2.4134
+     - 2.5187
+     - 5.8428
+     - 561
+   * - slow_cold, 1 uA
+     - xtrtol 20
+     - 6.5516
+     - 2.4133
+     - 2.5170
+     - 5.7457
+     - 452
+   * - slow_cold, 1 uA
+     - xtrtol 35
+     - 6.5016
+     - 2.4135
+     - 2.5202
+     - 5.6717
+     - 399
+   * - fast_hot, 100 nA
+     - reltol 1e-5
+     - 3.9515
+     - 2.4235
+     - 2.5861
+     - 3.0586
+     - 1444
+   * - fast_hot, 100 nA
+     - configured (xtrtol 7)
+     - 3.9515
+     - 2.4234
+     - 2.5930
+     - 3.0345
+     - 900
+   * - fast_hot, 100 nA
+     - xtrtol 20
+     - 3.9015
+     - 2.4235
+     - 2.5767
+     - 3.0085
+     - 743
+   * - fast_hot, 100 nA
+     - xtrtol 35
+     - 3.9015
+     - 2.4235
+     - 2.5705
+     - 2.9973
+     - 707
+   * - fast_hot, 1 uA
+     - reltol 1e-5
+     - 3.9515
+     - 2.4136
+     - 2.5758
+     - 6.8128
+     - 746
+   * - fast_hot, 1 uA
+     - configured (xtrtol 7)
+     - 4.0015
+     - 2.4135
+     - 2.5821
+     - 6.7436
+     - 445
+   * - fast_hot, 1 uA
+     - xtrtol 20
+     - 3.9515
+     - 2.4136
+     - 2.5669
+     - 6.6687
+     - 358
+   * - fast_hot, 1 uA
+     - xtrtol 35
+     - 3.9515
+     - 2.4136
+     - 2.5733
+     - 6.6418
+     - 298
+
+Against the references the configured settings read VPP's extremes within 7.7 mV, the hold current 0.79 to 1.91% low and READY within one clock cycle (50 ns, at typical with 100 nA and at fast_hot with 1 uA). xtrtol 20 ran 1.15 to 1.24 times faster than the configured runs but read the hold current 3.54% low at slow_cold with 1 uA; xtrtol 35 ran 1.23 to 1.49 times faster and read VPP's peak 15.6 mV low at fast_hot with 100 nA, the current up to 4.78% low and READY two cycles early at slow_cold. Neither is kept (doc/attempts), and the configured reltol 1e-4 and xtrtol 7 stay. The differences of the configured runs are the numerical uncertainty that the datasheet gives for the hold figures.
+
 Solver stops
 ------------
 

@@ -20,8 +20,8 @@ First review
      - The sequencer clocked at 20 MHz in every state switches 100 to 200 fF, so it draws 2.4 to 4.8 uA in ON and OFF. The hold figure misses 4 uA, and d_cosim shows no current at all.
      - high
      - A latch clock gate in the RTL (``rtl/clock_gate.sv``) stops the sequencer's clock in OFF and ON.
-     - The gate is in the RTL and the directed cases run it (``make test``). The ON and OFF currents of the synthesised netlist are *pending* (``sequencer_current``), so the hold figure counts only the kit buffers on the sequencer's supply.
-     - partly
+     - The gate is in the RTL and the directed cases run it (``make test``). The ``sequencer_current`` bench runs the synthesised netlist on the kit's cells: 0.273 uA in ON with its clock gated and 265 nA back in OFF with the clock running, at typical (run E of the datasheet). The hold bench runs the RTL, so its figure counts only the kit buffers on the sequencer's supply, and the datasheet adds the ON current to it for the macro's hold current.
+     - yes
    * - DR2
      - A 35 us hold run at 100 nA holds no whole hold cycle (one lasts about 20 us), so a plain window average reads up to 3.5 times low.
      - high
@@ -208,3 +208,83 @@ The landed design was read again after the drawn core and the model were in: the
      - The datasheet gives the differences as the numerical uncertainty of the hold figures.
      - The nominal 1 uA hold at typical with reltol 1e-5 (run D of the datasheet, commit 6b55b44) against run A: hold current 1.50% higher, VPP's peak 6.5 mV higher, its lowest point 0.2 mV lower, READY the same within 10 ps.
      - yes
+
+Review of the sequencer, re-wake and crossings
+----------------------------------------------
+
+The landed work of the sequencer at transistor level, the re-wake, the corner crossings and the limited PSP103 in the hold bench was read again: the new benches, the voltage-limiting patch, the top level with the sequencer's cells, the crossings table, the datasheet and the pending list, with a clean-clone CI run of commit 9905771 on six cores (364 CPU minutes, 292 of them in the 36 hold runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 26 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RV14
+     - The DR1 row of this table still gave the sequencer's transistor-level ON and OFF currents as pending, though run E of the datasheet measured them.
+     - low
+     - DR1 names its run: 0.273 uA in ON with the clock gated and 265 nA back in OFF with the clock running, at typical.
+     - This table.
+     - yes
+   * - RV15
+     - The flip of the clock buffer's gating latch in the limited build's solution (fast_hot, 100 nA, 60.0138 us, and typical sample 8) was put down to the solver because the kit build's solution has no flip, but nothing showed it: the master latch (a transmission gate and a clocked keeper, 0.15 um devices, 3 fF) fell in one 0.44 ns step while the comparator's output moved with CLK high.
+     - low
+     - The quiet-hold gate removes the state: with the gate shut the latches' clock is held low, so the master latch is transparent and driven by the enable through its pass gate, and its keeper is off. The latch can no longer sit on its keeper with CLK high between bursts.
+     - The nominal hold at fast_hot with 100 nA on the tree of commit 50e6920, with the configured settings and at reltol 1e-5 (scratch copies of ``signoff/huarail.toml`` that differ only in the tolerance, with the latch's nodes saved): in both, each of the four falls of the master latch follows a falling enable, no PH1H pulse comes while the pump has been gated for over 300 ns, and all five openings of the gate come with CLK low. At 60.0138 us in the configured run CLK is high, the gate is shut, the enable is high and the master latch holds 1.32 V.
+     - yes
+   * - RV16
+     - The whole-circuit decks cost about 0.8 CPU-s a CLK cycle at typical whether the pump runs or not, and a two-core machine cannot finish CI in 120 minutes. Levers measured in scratch copies: xtrtol 20 (1.34 times less CPU), xtrtol 50 (1.57 times), a plain asynchronous gate at the clock buffer's input (1.1 times), a sine clock source (1.12 times more).
+     - medium
+     - Each lever was judged against converged references, the six nominal hold runs at reltol 1e-5 on the gated circuit (design notes, Converged references). xtrtol 20 cut the CPU time of the six runs by 1.15 to 1.24 times against the configured xtrtol 7 but read the hold current 3.54% low at slow_cold with 1 uA; xtrtol 35 cut it by 1.23 to 1.49 times and read VPP's peak 15.6 mV low at fast_hot with 100 nA and the current up to 4.78% low. Neither is kept. A hold run that starts in ON from a charged rail did not start in the hold state (doc/attempts), and is not kept. The quiet-hold gate is built (design notes, Quiet hold). The configured settings stay.
+     - The references and the trial runs of the design notes (Converged references), and the CPU sum of the clean-clone CI in the design notes (Run time). The two-core time is not met and stays in ``signoff/pending`` (ci_two_cores).
+     - partly
+
+Review of revision B
+--------------------
+
+Revision B of the plan (quiet hold, a sleep switch for the sequencer, capacitive division in hold) was read with only the specification and the plan at hand, and its cases were worked by hand from the plan's figures and the kit's model cards and cell libraries; nothing was simulated for it. Capacitive division is out of this revision and stays later work under the conditions that RB1 and RB2 set. RB3 and RB4 belong to the sleep switch, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 26 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RB1
+     - A string connected only during bursts: a tap error decays with the parallel string resistance and the whole tap capacitance, about 1.85 MOhm times 10.3 pF, 19 us (14 us at fast_hot, 24 us at slow_cold), while a burst lasts about 0.55 us, so bursts never anchor the tap. Opening both ends moves the string's charge onto the tap (+18 mV, a burst 75 mV late at VPP), and a small drift per interval walks the window away.
+     - high
+     - Capacitive division is not built; the resistive divider stays connected in hold. A later form needs a refresh that settles the tap, a tap switch that keeps the string's charge off it, and a bench of at least 50 hold cycles.
+     - None: not built.
+     - no
+   * - RB2
+     - With the upper MIM capacitor on VPP, a long power-down lets the floating tap leak to 0 V, about 0.2 V under its resistive value; SETTLE cannot clear the error in 1.8 us, so vpp_ok would rise only near 3.2 V, over the 3.0 V RAMP peak limit.
+     - high
+     - As RB1. A later form keeps the capacitors, tap and string at 0 V in power-down, and a re-wake after a settled power-down joins the wake benches.
+     - None: not built.
+     - no
+   * - RB3
+     - The sleep request is never registered: DRAIN enters OFF on the edge where the sequencer's clock gate stops, so an idle flag registered from the present state stays 0 and the sequencer keeps leaking. Leaving TIMEOUT ends the same way.
+     - medium
+     - Open, with the sleep switch: idle is registered from the next state, on the edge that enters that OFF.
+     - ``sequencer_current`` is to print sleep entered after DRAIN and after TIMEOUT clears, and the cocotb bench to check both; neither exists yet.
+     - no
+   * - RB4
+     - The always-on cells run in ON: a power-good pair and a CLK-and-not-sleep and2 switching every cycle would take the sequencer in ON from 0.27 to about 1.7 uA.
+     - medium
+     - Open, with the sleep switch: one kit clock gate on VDDSEQ serves as the CLK-and-not-sleep gate and as the logic's own gate, and the power-good pair is clocked behind it.
+     - ``sequencer_current`` is to print the ON current and the sleep current with CLK running; neither exists yet.
+     - no
+   * - RB5
+     - The 200-minute CPU budget cannot hold on the quiet-hold gate alone: even if every hold minute were a quiet 1 uA cycle the sum would be about 246 minutes, 123 on two cores.
+     - medium
+     - The budget is not met. Capacitive division is out of this revision (RB1). The levers were measured one by one against the converged references (RV16): the quiet-hold gate is built, the looser truncation tolerances and the hold run that skips the wake are not kept.
+     - CPU time of each hold run in the design notes (Converged references) and the CPU sum of the clean-clone CI (Run time); ci_two_cores stays in ``signoff/pending``.
+     - partly

@@ -1,6 +1,6 @@
 # Huarail
 
-Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2 V core supply and drives the gate of a thick-oxide NMOS header that power-gates an accelerator tile. A tripler built from two cross-coupled doubler stages charges VPP, a switched rhigh divider with a hysteretic comparator gates the pump's clock, and a bootstrapped current-blocking level shifter with an hv driver moves the header gate between 0 V and VPP. A small SystemVerilog sequencer orders wake and power-down. Its figures are wake time, hold current and power-down leakage.
+Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2 V core supply and drives the gate of a thick-oxide NMOS header that power-gates an accelerator tile. A tripler built from two cross-coupled doubler stages charges VPP, a switched rhigh divider with a hysteretic comparator gates the pump's clock, an input gate in the clock buffer keeps CLK out of its latches between bursts (quiet hold), and a bootstrapped current-blocking level shifter with an hv driver moves the header gate between 0 V and VPP. A small SystemVerilog sequencer orders wake and power-down. Its figures are wake time, hold current and power-down leakage.
 
 ```
  CLK --> clkbuf ==PH1H/PH2H==> doubler, hold unit (0.5 pF) ---+
