@@ -90,7 +90,7 @@ test: rtl $(PIP_STAMP)
 # Whole-circuit wake at typical and its picture (doc/wake_typical.png is made here)
 wake: all $(PIP_STAMP)
 	signoff sim signoff/huarail.toml wake --corner typical
-	python3 bench/plot_wake.py build/signoff/huarail.sim.wake/spec/wake/typical/wake.txt doc/wake_typical.png
+	python3 bench/plot_wake.py build/signoff/huarail.sim.wake/spec/wake/typical/wake/wake.txt doc/wake_typical.png
 
 # Hold at typical with 100 nA and its picture (doc/hold_typical.png is made here)
 hold-plot: all $(PIP_STAMP)

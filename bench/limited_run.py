@@ -11,7 +11,7 @@ from decks import RunError, header_params, limited_init, simulate  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="A whole-circuit deck run with the voltage-limited PSP103, then measured")
-    parser.add_argument("bench", choices=["hold"])
+    parser.add_argument("bench", choices=["hold", "wake"])
     arguments = parser.parse_args()
     environment = dict(os.environ)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
