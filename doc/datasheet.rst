@@ -140,7 +140,7 @@ Operating conditions
      - 10 pF
      - every whole-circuit bench
 
-The detector thresholds follow VREF at about 4.04 times (falling) and 4.14 times (rising). At VREF 0.57 V the falling threshold is 2.298 V, under the 2.3 V limit before any undershoot, and at 0.63 V the rising threshold is 2.609 V, which leaves only 91 mV for the overshoot of a burst (*comparator at typical*). The nominal hold runs of run A at 0.6 V overshoot the rising threshold by up to 104 mV and undershoot the falling one by up to 8 mV. The VREF range above keeps both ends of the nominal hold window inside 2.3 to 2.7 V with about 24 mV of margin, scaled linearly from those runs. Under mismatch the margin is smaller: at 0.6 V the mean plus 3 sigma of VPP's peak reaches 2.623 V at fast_hot, and the ends of the VREF range were not run with mismatch. A reference under the range gives READY with VPP under its window, because the sequencer only sees vpp_ok (review RV6). A reference held at VDD never trips the detector, and the pump runs unregulated until TIMEOUT (review RV5).
+The detector thresholds follow VREF at about 4.04 times (falling) and 4.14 times (rising). At VREF 0.57 V the falling threshold is 2.298 V, under the 2.3 V limit before any undershoot, and at 0.63 V the rising threshold is 2.609 V, which leaves only 91 mV for the overshoot of a burst (*comparator at typical*). The nominal hold runs of run A at 0.6 V overshoot the rising threshold by up to 104 mV and undershoot the falling one by up to 8 mV. The VREF range above keeps both ends of the nominal hold window inside 2.3 to 2.7 V with about 24 mV of margin, scaled linearly from those runs. With the quiet-hold gate (run G) the overshoot reaches 106 mV and the undershoot 8 mV, so the margin at the top of the range is about 2 mV smaller. Under mismatch the margin is smaller: at 0.6 V the mean plus 3 sigma of VPP's peak reaches 2.623 V at fast_hot in run A and 2.608 V in run G, and the ends of the VREF range were not run with mismatch. A reference under the range gives READY with VPP under its window, because the sequencer only sees vpp_ok (review RV6). A reference held at VDD never trips the detector, and the pump runs unregulated until TIMEOUT (review RV5).
 
 Results
 -------
@@ -153,8 +153,11 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C)
 - D: the nominal hold at typical with 1 uA on VPP and reltol 1e-5, ``signoff sim`` on commit 6b55b44 with a scratch configuration equal to ``signoff/huarail.toml`` but for the tolerance.
 - E: ``signoff sim signoff/huarail.toml`` of the benches that commit cd33704 and the three before it added or changed, each run alone on that tree: ``sequencer_current`` at typical, ``sequencer_leakage`` at fast_hot, ``rewake`` at fast_hot with 100 nA, and ``shifter`` at the three corners.
 - F: ``signoff sim signoff/core.toml shifter`` on the same tree.
+- G: the whole ``signoff run signoff/huarail.toml`` of the clean-clone CI run of commit a9ac98d, with the quiet-hold gate in the clock buffer. It replaces run A for every figure of ``huarail.toml`` in the table below except the wake's. All 36 hold runs ran through; the wake at fast_hot stopped in the kit's PSP103 (design notes, Solver stops), and the wake bench now runs on the limited build.
+- H: the six nominal hold runs at reltol 1e-5 on the gated circuit, the converged references, with the configured runs and the truncation trials beside them (design notes, Converged references).
+- I: ``signoff sim signoff/huarail.toml wake`` at the three corners on commit 3ab5874, where the wake bench runs on the limited PSP103, each run alone.
 
-The hold figures come from PSP103 rebuilt by make from the kit's source with voltage limiting, because with the kit's build a wild Newton iterate ends some hold runs in a NaN (design notes, Solver stops). The limiting changes only the solver's iterates. On the six nominal hold runs the two builds give READY within 10 ps, VPP's extremes within 0.14 mV and the hold current within 0.01% (runs A and C), except at fast_hot with 100 nA, where a flip of the clock buffer's gating flip-flop that the limited build's solution makes with no input to flip it adds one pump pulse and 1.0% to the hold current. Every other figure comes from the kit's PSP103.
+The hold and wake figures come from PSP103 rebuilt by make from the kit's source with voltage limiting, because with the kit's build a wild Newton iterate ends some of those runs in a NaN (design notes, Solver stops). The limiting changes only the solver's iterates. Before the quiet-hold gate, on the six nominal hold runs, the two builds gave READY within 10 ps, VPP's extremes within 0.14 mV and the hold current within 0.01% (runs A and C), except at fast_hot with 100 nA, where a flip of the clock buffer's gating latch in the limited build's solution added one pump pulse and 1.0% to the hold current; with the gate that latch is driven, not kept, between bursts (review RV15). On the wake at typical and slow_cold the two builds give the wake time and READY within 0.5 ns and VPP's peak within 0.2 mV (runs G and I). Every other figure comes from the kit's PSP103.
 
 .. list-table::
    :header-rows: 1
@@ -171,86 +174,86 @@ The hold figures come from PSP103 rebuilt by make from the kit's source with vol
      - at most 10 (stretch 5)
      - 2.92
      - 4.02
-     - 2.76
+     - 2.85
      - schematic
-     - A
+     - I
    * - GATE at the end of the wake run (V)
      - 2.3 to 2.7
      - 2.425
      - 2.427
-     - 2.525
+     - 2.523
      - schematic
-     - A
+     - I
    * - READY after PD release (us)
      - at most 10 (stretch 5)
      - 4.85
      - 6.60
-     - 3.90
+     - 4.00
      - schematic
-     - A
+     - I
    * - Highest VPP of the wake run (V)
      - at most 3.0
      - 2.665
      - 2.600
-     - 2.696
+     - 2.698
      - schematic
-     - A
+     - I
    * - Lowest VPP in hold, 100 nA / 1 uA (V)
      - at least 2.3
      - 2.427 / 2.415
      - 2.428 / 2.413
-     - 2.424 / 2.414
+     - 2.423 / 2.414
      - schematic
-     - A
+     - G
    * - Highest VPP in hold, 100 nA / 1 uA (V)
      - at most 2.7
-     - 2.555 / 2.548
+     - 2.555 / 2.547
      - 2.526 / 2.519
-     - 2.592 / 2.581
+     - 2.593 / 2.582
      - schematic
-     - A
+     - G
    * - VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma (V)
      - 2.3 to 2.7
-     - 2.381, 2.580 (10 runs)
-     - 2.382, 2.555 (10 runs)
-     - 2.378, 2.623 (10 runs)
+     - 2.390, 2.562 (10 runs)
+     - 2.391, 2.531 (10 runs)
+     - 2.385, 2.608 (10 runs)
      - schematic
-     - A
+     - G
    * - Hold current from VDD, 100 nA on VPP (uA)
      - at most 4 (stretch 2)
-     - 2.07
+     - 1.88
      - 
      - 
      - schematic
-     - A
+     - G
    * - Hold current from VDD, 1 uA on VPP (uA)
      - printed
-     - 5.81
-     - 5.94
-     - 6.90
+     - 5.66
+     - 5.84
+     - 6.74
      - schematic
-     - A
+     - G
    * - Power-down current of the analog blocks (nA)
      - at most 200
      - 
      - 
      - 28.9
      - schematic
-     - A
+     - G
    * - Sequencer's nine kit buffers in the power-down run (nA)
      - printed
      - 
      - 
      - 63.3
      - schematic
-     - A
+     - G
    * - Sleep current of the macro, analog blocks and sequencer (nA)
      - printed
      - 
      - 
      - 1533
      - schematic
-     - A, E
+     - G, E
    * - Sequencer leakage at rest, synthesised netlist and its kit buffers: whole, largest cell (nA)
      - printed
      - 
@@ -267,11 +270,11 @@ The hold figures come from PSP103 rebuilt by make from the kit's source with vol
      - E
    * - Hold current of the macro, sequencer in ON included, 100 nA on VPP (uA)
      - printed
-     - 2.35
+     - 2.15
      - 
      - 
      - schematic
-     - A, E
+     - G, E
    * - Re-wake after PD at the RAMP peak, 100 nA on VPP: READY after the second release (us), VPP peak (V), GATE while PD is high (mV), TIMEOUT set
      - READY at most 10, VPP at most 3.0, GATE within 100 mV, TIMEOUT never
      - 
@@ -313,95 +316,102 @@ The hold figures come from PSP103 rebuilt by make from the kit's source with vol
      - 3.117
      - 3.729
      - schematic
-     - A
+     - G
    * - Pump open-circuit ratio
      - at least 2.85, printed
      - 2.884
      - 2.896
      - 2.863
      - schematic
-     - A
+     - G
    * - Detector thresholds, rising and falling (V)
      - 2.465 to 2.505, 2.405 to 2.445
      - 2.486, 2.421
      - 2.483, 2.421
      - 2.487, 2.420
      - schematic
-     - A
+     - G
    * - Comparator loop delay (ns)
      - 250, target
      - 
      - 
      - 242
      - schematic
-     - A
+     - G
    * - Comparator current from VDD, IBIAS excluded (uA)
      - at most 0.5
      - 0.380
      - 0.345
      - 0.442
      - schematic
-     - A
+     - G
    * - Comparator current in power-down (nA)
      - at most 20
      - 
      - 
      - 7.8
      - schematic
-     - A
-   * - Clock buffer current, PUMP_EN low and pump gated, clock running (uA)
-     - printed
-     - 0.259, 0.321
-     - 0.247, 0.295
-     - 0.285, 0.822
+     - G
+   * - Clock buffer current, PUMP_EN low and pump gated with the input gate shut, clock running (uA)
+     - gated at most 0.1 (0.6 at fast_hot)
+     - 0.232, 0.067
+     - 0.231, 0.035
+     - 0.299, 0.548
      - schematic
-     - A
+     - G
+   * - Clock buffer after the input gate opens at 12 points of the cycle: shortest phase, smallest non-overlap (ns)
+     - at least 20, at least 0.5
+     - 23.45, 1.26
+     - 22.93, 1.62
+     - 23.64, 1.14
+     - schematic
+     - G
    * - VREF held at VDD: highest GATE (mV), VPP peak (V), TIMEOUT (us)
      - GATE within 100 mV
      - 
      - 
      - 0.7, 3.722, 12.90
      - schematic
-     - A
+     - G
    * - Model wake time against the transistors (%)
      - at most 15
      - 1.55
      - 3.61
-     - 2.03
+     - 0.17
      - model
-     - A
+     - G
    * - Sequencer bench, failed checks and listed misses
      - 0 failed
      - 0, 1
      -
      -
      - RTL
-     - A
+     - G
    * - Outputs unknown after reset
      - 0
      - 0
      -
      -
      - RTL
-     - A
+     - G
    * - Sequencer setup and hold slack, slow and fast corners, 5% derate (ns)
      - at least 0
      - 22.06, 0.103
      -
      -
      - flow
-     - A
+     - G
    * - Violations after detailed routing
      - 0
      - 0
      -
      -
      - flow
-     - A
+     - G
 
-The macro's own figures add the sequencer to the analog blocks. Its sleep current at fast_hot is the analog blocks' power-down current from the power-down run plus the synthesised sequencer's leakage at rest from its own bench, and the sequencer's part dominates it. The nine kit buffers of the sequencer read the same in both runs (63.3 nA). The design notes (Sequencer on the kit's cells) give a sleep switch that would cut the sequencer's part to about 90 nA. The macro's hold current at typical with 100 nA on VPP is the hold run's VDD current (run A) plus the sequencer's current in ON with its clock gated (run E). The sequencer draws its wake current only for the few microseconds of a wake.
+The macro's own figures add the sequencer to the analog blocks. Its sleep current at fast_hot is the analog blocks' power-down current from the power-down run plus the synthesised sequencer's leakage at rest from its own bench, and the sequencer's part dominates it. The nine kit buffers of the sequencer read the same in both runs (63.3 nA). The design notes (Sequencer on the kit's cells) give a sleep switch that would cut the sequencer's part to about 90 nA. The macro's hold current at typical with 100 nA on VPP is the hold run's VDD current (run G) plus the sequencer's current in ON with its clock gated (run E). The sequencer draws its wake current only for the few microseconds of a wake.
 
-The hold figures carry a numerical uncertainty. Run D, at reltol 1e-5 against the configured 1e-4, gave at typical with 1 uA a hold current 1.50% higher (5.893 against 5.807 uA), VPP's peak 6.5 mV higher (2.554 against 2.548 V), its lowest point 0.2 mV lower and READY the same within 10 ps. The flip of the gating flip-flop in the limited build's solution adds about 1 pC drawn from VDD where it occurs: 1.0% of the hold current at fast_hot with 100 nA, and about 1.2% in typical sample 8 of the runs with mismatch, the only other of the 36 hold runs of run A where a scan of the VDD current finds one. Both flips come after VPP's lowest point and before the next burst, so they move VPP's extremes by less than 0.5 mV. The hold current is therefore known to within about 2.5%, and VPP's extremes to within about 7 mV.
+The hold figures carry a numerical uncertainty. Against the converged references of run H, the configured settings read VPP's extremes within 7.7 mV, the hold current 0.79 to 1.91% low and READY within one clock cycle (50 ns) on the six nominal hold runs. The hold current is therefore known to within about 2% (the true value lies above the figure), VPP's extremes to within about 8 mV, and READY to one clock cycle. The flip of the clock buffer's gating latch that the limited PSP103's solution made between bursts before the gate (review RV15) cannot occur with the gate shut, and the fast_hot run with 100 nA of run H shows no pump pulse while the pump is gated.
 
 Open items
 ----------
@@ -410,9 +420,9 @@ Every open item stands in ``signoff/pending``, and the failures met on the way a
 
 - **Dead reference.** With VREF held at VDD the pump runs unregulated until TIMEOUT. VPP peaks at 3.72 V and stays above the 3.3 V rating of the hv devices for 28.6 us at fast_hot, while GATE stays at 0 V (review RV5).
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
-- **Stretch goals.** The hold current is 2.07 uA against the 2 uA goal, and READY comes 6.60 us after release at slow_cold against the 5 us goal. READY cannot come before the 32 cycles of CONNECT, 5.65 us after release at slow_cold, so no change to the pump reaches that goal (review RV11). The wake time meets its 5 us goal at every corner.
+- **Stretch goals.** The hold current meets its 2 uA goal with the quiet-hold gate (1.88 uA, run G). READY comes 6.60 us after release at slow_cold against the 5 us goal. READY cannot come before the 32 cycles of CONNECT, 5.65 us after release at slow_cold, so no change to the pump reaches that goal (review RV11). The wake time meets its 5 us goal at every corner.
 - **Sequencer leakage.** The synthesised sequencer leaks 1504 nA at rest at fast_hot, against 28.9 nA for the analog blocks. A sleep switch for its logic is described in the design notes (Sequencer on the kit's cells) and is not built. The power-down bench still runs the sequencer's RTL, because with the synthesised netlist it takes about 45 CPU minutes and would end CI at about 105 minutes (``signoff/pending``).
-- **CI time.** The whole CI run takes about 441 to 478 CPU minutes (78.9 minutes on six cores in run A, 66.8 minutes on eight in the final clean-clone CI run of commit 88ed60f), so a two-core machine needs about 221 to 239 minutes against the 100 minute aim (review RV9).
+- **CI time.** The whole CI run took 416 CPU minutes in the clean-clone CI run of commit a9ac98d (72.1 minutes on eight cores), so a two-core machine would need about 208 minutes against the 100 minute aim. The looser truncation tolerances read the hold figures beyond what the converged references allow, and a hold run that skips the wake did not start in the hold state (review RV16, design notes, Converged references).
 
 Plots
 -----
@@ -423,7 +433,7 @@ Plots
 
 .. figure:: hold_typical.png
 
-   Hold at typical with 100 nA on VPP, and the VDD current in 1 us means (``make hold-plot``). The picture was drawn from the waveforms of run A; the run ends at the third burst start after READY.
+   Hold at typical with 100 nA on VPP, and the VDD current in 1 us means (``make hold-plot``). The picture was drawn from the waveforms of run G; the run ends at the third burst start after READY.
 
 .. figure:: shifter_edges.png
 

@@ -50,6 +50,7 @@ Between bursts the clock buffer took every CLK edge: its input inverter, the ena
        - 4.17
 
   At fast_hot the gated current is the leakage of the powered drivers at 85 C. Every phase after an opening is a whole half cycle less the non-overlap, so no opening point cuts or shortens one.
+- **Planted case.** ``tests/faults/clkbuf_gate_opens_any_time.patch`` ties the CLK inputs of the set NOR to VSS, so the gate opens whenever the enable comes. *clkbuf* at typical on a patched copy read a shortest phase of 1.65 ns, and the faults check of ``signoff run`` expects ``clkbuf_shortest_phase`` to fail with it.
 - **Current with PUMP_EN low is static.** With PUMP_EN low the buffer's switched rail is off and floats at 0.57 V, and the bench reads about 0.23 uA from VDD at every corner, as before the gate. A scratch copy of the deck at typical with CLK held low read 0.2419 uA against 0.2420 uA with CLK running, so this current is not switching and the gate cannot remove it. Its path was not traced. In power-down the macro's VPP is at rest and the power-down bench reads the whole macro's current.
 
 Detector
@@ -746,7 +747,7 @@ Solver stops
 The "timestep too small" stops of the hold runs (RV2, Solver settings) were a NaN. After a stop every node reads NaN, and the nominal wake at typical with a 10 MHz clock (``--at tclk=100n``) stops the same way at 6.144 us, so mismatch is not needed to show it. ngspice names whichever device it checked first, which was never the source.
 
 - **Where the iterate runs wild.** The 10 MHz wake was followed through its last time step with a small library preloaded into ngspice, which wraps the OSDI evaluation of every PSP103 instance and logs each matrix load. After the point accepted at 6.144011 us the solver tries a 6 ns step to the next clock edge, while the comparator really trips (tap 0.6305 V against VREF 0.6 V). In the first 17 iterations only the Schmitt trigger moves: DECIDE_B swings between -0.24 V and 1.65 V and DECIDE between 0.72 and 0.92 V. At iteration 18 vpp_ok jumps to 2.32 V, and the clock buffer's enable latch then swings between -9 V and +7 V. At iteration 42 the first node passes 50 V: ``xdut.xclkbuf.e2n`` at 84.8 V, the output of the inverter MNL2/MPL2. The overshoot then spreads through the phases into the doublers, shifters and divider, at up to 1e6 V, and at iteration 87 MNA2C of the clock buffer returns the first NaN, with its drain at -4.3e7 V. The retry with a shorter step starts from that NaN vector, so no step cut recovers. No node on this path floats, and no device is driven outside its model's range at any solution the circuit can reach: DECIDE sits between its load and its sink, DECIDE_B is held by the trigger's stacks, and E2N is a CMOS inverter output. It is a Newton overshoot during a real regenerative event, which the kit's PSP103 turns into a NaN because it has no voltage limiting. Earlier, the invalid-operation trap put the first NaN of a stopped hold run in the model's JUNCAP2 code with a junction voltage near 1e5 V, which fits this path.
-- **Fix.** PSP103 is rebuilt by ``make psp103`` from the kit's source with ``spice/psp103_limiting.patch``, which reads the five terminal voltages through ``$limit``: fetlim on the gate-source and gate-drain voltages and pnjlim on the three junction voltages. The limiting changes only the Newton iterates and leaves the model's equations as they are, though where a time step has two solutions it can change which one Newton finds (next bullet). signoff loads the kit's OSDI files ahead of any that a configuration lists, and ngspice binds a model to the first module of its name, so a plain deck cannot use the rebuilt model. The hold bench is therefore a command bench (``bench/limited_run.py``) that composes the same deck from signoff's header and netlist, runs ngspice with a start-up file that loads the rebuilt PSP103 in place of the kit's, and measures as before. The other whole-circuit benches stay plain decks, because none of their runs stops.
+- **Fix.** PSP103 is rebuilt by ``make psp103`` from the kit's source with ``spice/psp103_limiting.patch``, which reads the five terminal voltages through ``$limit``: fetlim on the gate-source and gate-drain voltages and pnjlim on the three junction voltages. The limiting changes only the Newton iterates and leaves the model's equations as they are, though where a time step has two solutions it can change which one Newton finds (next bullet). signoff loads the kit's OSDI files ahead of any that a configuration lists, and ngspice binds a model to the first module of its name, so a plain deck cannot use the rebuilt model. The hold bench is therefore a command bench (``bench/limited_run.py``) that composes the same deck from signoff's header and netlist, runs ngspice with a start-up file that loads the rebuilt PSP103 in place of the kit's, and measures as before. The wake bench runs the same way since the quiet-hold gate (Wake at fast_hot stopped with the gate, below). The other whole-circuit benches stay plain decks, because none of their runs stops.
 
 - **Both builds side by side.** The six nominal hold runs with each build, on commit 6b55b44. The limited build's figures are the nominal hold runs of the clean-clone CI run of that commit (run A of the datasheet). The kit build's come from ``signoff sim`` runs of the same deck as a plain deck, which loads the kit's PSP103 (a scratch configuration equal to ``signoff/huarail.toml`` with the hold bench given as ``bench/hold.sp`` and measured by ``bench/measure.py hold``; not committed), three corners one after another, two runs at a time on two cores of their own.
 
@@ -799,6 +800,8 @@ The "timestep too small" stops of the hold runs (RV2, Solver settings) were a Na
 READY is the same to 10 ps, VPP's extremes lie within 0.14 mV and the hold current within 0.01%, except for the hold current at fast_hot with 100 nA, which the limited build gives 1.0% higher. Its cause was found from both runs repeated with every node saved (the same deck with ``save all``, one run a core, side by side): up to 10 ns before the window closes the charge drawn from VDD agrees within 0.02 pC of 101 pC. At 60.0138 us, 10 ns before the third burst start and while the comparator is about to trip, the limited build's solution flips the clock buffer's gating flip-flop with no input to flip it: CLK is high, the enable ``enb`` is high with the pump gated, and the master latch ``x1``, held by its keeper, falls from 1.32 V to 0.30 V within one 0.44 ns step. One hold-unit pulse on PH1H follows, which draws 1.0 pC from VDD and lifts VPP by 7.9 mV. The kit build's solution has no such pulse. The latch is bistable, so the equations of that step have a second solution, and the limiting steers Newton's iterates into it. It is an error of the solver, not of the circuit. Scanning the VDD current of all 36 hold runs of run A for a pulse above 300 uA while vpp_ok has been high for over 300 ns (the pump gated) finds one more, in typical sample 8 at 28.1666 us, 16 ns before its third burst start; every other pulse so found lies 2 ns after a clock edge in both builds, where the sequencer drops ASSIST. Both flips come after VPP's lowest point of the run and before the burst, so they leave VPP's extremes within 0.5 mV and add about 1 pC to the window's charge: 1.0% of the hold current at fast_hot with 100 nA and about 1.2% in sample 8. The datasheet counts this with the numerical uncertainty of the hold figures.
 - **Run time of the two builds.** The repeated fast_hot runs with 100 nA, side by side, took 854 s (kit) and 991 s (limited) of wall time from start to written waveforms, so the limiting cost 16% on this pair. The other pairs ran under different loads (the limited build's in the CI run on six cores, the kit build's on two others), so their times are not compared.
 
+- **Wake at fast_hot stopped with the gate.** In the clean-clone CI run of commit a9ac98d, the first with the quiet-hold gate, the wake at fast_hot, a plain deck on the kit's PSP103, stopped with "timestep too small" at 13.342 us on the hold unit's ``isolbox``, 8.3 us after READY, while vpp_ok fell at the first burst of hold (VPP 2.417 V). That is the regenerative event of the first bullet, and the run stopped as the hold runs did before the limiting. Every other run of that CI ran through, the 36 hold runs on the limited build among them. Fix: the wake bench is a command bench on the limited build as well (``bench/limited_run.py wake``). With it the wake at fast_hot runs through: GATE at 90% 2.855 us after the release, READY 4.002 us, VPP's peak 2.698 V (*wake* at fast_hot on the tree of this fix, against 2.76 us, 3.90 us and 2.696 V without the gate in run A). Where both builds ran the wake (the CI run above and *wake* at typical and slow_cold on this fix), they give the wake time and READY within 0.5 ns and VPP's peak within 0.2 mV. GATE and VPP agree within 0.1 mV up to 13.9 us at typical; the run ends inside the first burst of hold, where GATE rises fast, and its final sample reads 2.4316 V with the kit's build and 2.4249 V with the limited one (2.4270 V with both at slow_cold).
+
 Paths in model cards
 --------------------
 
@@ -806,6 +809,8 @@ The clean-clone CI run of commit 1927c58, in a folder made by ``mktemp`` whose n
 
 Run time
 --------
+
+The clean-clone CI run of commit a9ac98d (run G of the datasheet), the first with the quiet-hold gate, ran on eight cores with an empty HOME in 72.1 minutes and took 416 CPU minutes (24,823 s user and 148 s system, from ``time``). The 36 hold runs took 323 of them, by the CPU time each prints: 1067, 1126 and 919 s for the 100 nA runs at typical, slow_cold and fast_hot, 508, 570 and 439 s for the nominal 1 uA runs, and 4851, 5562 and 4323 s for the ten runs with mismatch at each corner (386 to 616 s a run). A two-core machine would need about 208 minutes, against the 100 minute aim and the 200 CPU-minute budget of revision B; the levers tried are in Converged references and ``doc/attempts``, and the two-core run was not timed. The table below is from run A, before the gate.
 
 Each bench runs single-threaded. The times below come from the clean-clone CI run of commit 6b55b44 (run A of the datasheet), which ran under ``taskset -c 0-5``, so signoff ran six runs at a time, one a core. The hold bench prints the CPU time of its ngspice run. For the plain decks the time is the wall time of the run folder, from its command file to its last written file, which is close to the CPU time with one run a core.
 

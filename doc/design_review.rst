@@ -62,7 +62,7 @@ First review
      - The idle clock gate was budgeted at 2 fF switched, but the latch, its clock inverter and input toggle about 12 fF, so it costs 0.3 uA.
      - medium
      - Budget raised to 0.3 uA.
-     - Counted in ``ivdd_hold_ua`` of the ``hold`` bench. The ``clkbuf`` bench prints the clock buffer's current with PUMP_EN low and with the pump gated, clock running (printed rows ``clkbuf_idle_current`` and ``clkbuf_gated_current``).
+     - Counted in ``ivdd_hold_ua`` of the ``hold`` bench. The ``clkbuf`` bench prints the clock buffer's current with PUMP_EN low, clock running (printed row ``clkbuf_idle_current``), and, since the quiet-hold gate keeps CLK out of the latches between bursts, holds its current with the pump gated to 0.1 uA (0.6 uA at fast_hot) in the rows ``clkbuf_gated_current`` and ``clkbuf_gated_current_hot``: 0.067, 0.035 and 0.548 uA at typical, slow_cold and fast_hot (run G of the datasheet).
      - yes
    * - DR9
      - Top-plate parasitics of about 5% on each flying node limit the open-circuit output to about 2.9 VDD.

@@ -16,26 +16,27 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ## Results
 
-The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit 6b55b44 (run A of the datasheet), and the sequencer's, the re-wake's and the shifter's from `signoff sim` runs of those benches on commit cd33704 (run E for `huarail.toml`, run F for the extracted shifter in `core.toml`). The hold runs use PSP103 rebuilt with voltage limiting by `make psp103`, because the kit's build ends some of them in a NaN; every other bench uses the kit's models. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit a9ac98d (run G of the datasheet), the wake's from `signoff sim` runs of the wake bench on commit 3ab5874 (run I), and the sequencer's, the re-wake's and the shifter's from `signoff sim` runs of those benches on commit cd33704 (run E for `huarail.toml`, run F for the extracted shifter in `core.toml`). The wake and hold runs use PSP103 rebuilt with voltage limiting by `make psp103`, because the kit's build ends some of them in a NaN; every other bench uses the kit's models. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Wake time, PD release to GATE at 90% (us) | at most 10 (stretch 5) | 2.92 | 4.02 | 2.76 | A |
-| READY after PD release (us) | at most 10 (stretch 5) | 4.85 | 6.60 | 3.90 | A |
-| Lowest VPP in hold, 100 nA / 1 uA (V) | at least 2.3 | 2.427 / 2.415 | 2.428 / 2.413 | 2.424 / 2.414 | A |
-| Highest VPP in hold, 100 nA / 1 uA (V) | at most 2.7 | 2.555 / 2.548 | 2.526 / 2.519 | 2.592 / 2.581 | A |
-| VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma of 10 runs (V) | 2.3 to 2.7 | 2.381, 2.580 | 2.382, 2.555 | 2.378, 2.623 | A |
-| Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 2.07 | | | A |
-| Power-down current of the analog blocks (nA) | at most 200 | | | 28.9 | A |
+| Wake time, PD release to GATE at 90% (us) | at most 10 (stretch 5) | 2.92 | 4.02 | 2.85 | I |
+| READY after PD release (us) | at most 10 (stretch 5) | 4.85 | 6.60 | 4.00 | I |
+| Lowest VPP in hold, 100 nA / 1 uA (V) | at least 2.3 | 2.427 / 2.415 | 2.428 / 2.413 | 2.423 / 2.414 | G |
+| Highest VPP in hold, 100 nA / 1 uA (V) | at most 2.7 | 2.555 / 2.547 | 2.526 / 2.519 | 2.593 / 2.582 | G |
+| VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma of 10 runs (V) | 2.3 to 2.7 | 2.390, 2.562 | 2.391, 2.531 | 2.385, 2.608 | G |
+| Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 1.88 | | | G |
+| Clock buffer current in hold with the pump gated (uA) | at most 0.1 (0.6 at fast_hot) | 0.067 | 0.035 | 0.548 | G |
+| Power-down current of the analog blocks (nA) | at most 200 | | | 28.9 | G |
 | Sequencer leakage at rest, synthesised netlist (nA) | printed | | | 1504 | E |
-| Sleep current of the macro, analog blocks and sequencer (nA) | printed | | | 1533 | A, E |
-| Hold current of the macro, sequencer in ON included, 100 nA on VPP (uA) | printed | 2.35 | | | A, E |
+| Sleep current of the macro, analog blocks and sequencer (nA) | printed | | | 1533 | G, E |
+| Hold current of the macro, sequencer in ON included, 100 nA on VPP (uA) | printed | 2.15 | | | G, E |
 | Re-wake after PD at the RAMP peak, 100 nA: READY after the second release (us) | at most 10 | | | 2.83 | E |
 | Shifter delay, VDD 1.08 V, VPP 2.7 V, every edge of ten cycles, extracted (ns) | at most 5 | | 1.13 | | F |
 | Shifter VPP charge per full cycle, settled, extracted (pC) | at most 0.5 | 0.083 | 0.123 | 0.094 | F |
-| Model wake time against the transistors (%) | at most 15 | 1.55 | 3.61 | 2.03 | A |
+| Model wake time against the transistors (%) | at most 15 | 1.55 | 3.61 | 0.17 | G |
 
-All 36 hold runs of run A ran through, so both mismatch rows come from all 30 runs with mismatch. The hold figures carry a numerical uncertainty of about 2.5% on the current and 7 mV on VPP (datasheet, Results). The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+All 36 hold runs of run G ran through, so both mismatch rows come from all 30 runs with mismatch. Against converged references at reltol 1e-5 (run H), the hold figures carry a numerical uncertainty of about 2% on the current, which reads low, 8 mV on VPP and one clock cycle on READY (datasheet, Results). The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ![Wake at typical](doc/wake_typical.png)
 
