@@ -20,21 +20,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv
+# The whole-circuit benches co-simulate the sequencer through its bench-side wrapper
+SEQUENCER_RTL := rtl/sequencer_top.sv rtl/always_on.sv rtl/sequencer.sv rtl/clock_gate.sv
+
+build/rtl/sequencer.vvp: tb/sequencer_cosim.sv $(SEQUENCER_RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -s sequencer -o $@ $^
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
 export PDK_ROOT ?= /opt/pdk
 
-# Synthesised sequencer on the kit's cells: the stock flow's synthesis, the netlist that flow/flow.py
-# places and routes, written as SPICE for the power-down and sequencer current benches
+# The sequencer's logic on the kit's cells: the stock flow's synthesis, the netlist that flow/flow.py
+# places and routes, written as SPICE for the power-down and sequencer current benches. The always-on
+# cells around it are hand-written in spice/sequencer_cells.spice.
 FLOW_HOME ?= /opt/orfs/flow
 SEQUENCER_SYNTH := build/synth/results/ihp-sg13g2/huarail_sequencer/base/1_2_yosys.v
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 sequencer-netlist: build/netlist/huarail_sequencer.spice build/netlist/huarail_sequencer_probe.spice
 
-$(SEQUENCER_SYNTH): rtl/sequencer.sv rtl/clock_gate.sv flow/config.mk flow/constraint.sdc
+$(SEQUENCER_SYNTH): rtl/sequencer.sv flow/config.mk flow/constraint.sdc
 	rm -rf build/synth
 	mkdir -p build/synth
 	HUARAIL_ROOT=$(CURDIR) NUM_CORES=1 $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["tb/reset_test.sv", "rtl/sequencer.sv", "rtl/clock_gate.sv"]
+SOURCES = ["tb/reset_test.sv", "tb/sequencer_cosim.sv", "rtl/sequencer_top.sv", "rtl/always_on.sv", "rtl/sequencer.sv",
+           "rtl/clock_gate.sv"]
 
 
 class ResetError(Exception):
@@ -21,6 +22,8 @@ def parse_log(text):
         raise ResetError("the log holds no single summary of the reset test")
     if "did not finish" in text:
         raise ResetError("a case of the reset test did not finish")
+    if re.search(r"(?m)^case \d+ started no wake$", text):
+        raise ResetError("a case of the reset test started no wake after its last release")
     cases, outputs = map(int, summary[0])
     count = int(figure[0])
     listed = len(re.findall(r"(?m)^case \d+ \(.*\): \w+ unknown at \d+ ns$", text))

@@ -2,7 +2,7 @@ export DESIGN_NAME = sequencer
 export DESIGN_NICKNAME = huarail_sequencer
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(HUARAIL_ROOT)/rtl/sequencer.sv $(HUARAIL_ROOT)/rtl/clock_gate.sv
+export VERILOG_FILES = $(HUARAIL_ROOT)/rtl/sequencer.sv
 export SDC_FILE = $(HUARAIL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,19 +1,21 @@
-// Wake and power-down sequencer of the Huarail rail.
+// Wake and power-down logic of the Huarail rail, on the switched supply.
 `timescale 1ns / 1ps
 
 module sequencer (
-    input  logic clk,
-    input  logic rst_n,
+    input  logic clk,          // from the always-on clock gate
+    input  logic rst_n,        // RST_N and power good
     input  logic pd,           // asynchronous power-down request
     input  logic vpp_ok,       // asynchronous, from the comparator
-    output logic bias_en,
-    output logic div_en,
-    output logic pump_en,
-    output logic boost,
-    output logic assist,       // one boost unit, RAMP and CONNECT
-    output logic gate_en,
-    output logic ready,
-    output logic timeout
+    output logic bias_en_n,
+    output logic div_en_n,
+    output logic pump_en_n,
+    output logic boost_n,
+    output logic assist_n,     // one boost unit, RAMP and CONNECT
+    output logic gate_en_n,
+    output logic ready_n,
+    output logic timeout_n,
+    output logic idle,         // resting in OFF, the rail may be switched off
+    output logic clock_stop
 );
 
   typedef enum logic [2:0] {
@@ -41,7 +43,9 @@ module sequencer (
   logic low_seen, rise_seen;
   logic timeout_next;
   logic pd_s, ok_s;
-  logic clock_enable, gclk;
+  logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout;
+  logic [1:0] pd_sync_next;
+  logic clock_enable;
   logic waking;
 
   assign waking = state == SETTLE || state == RAMP || state == CONNECT;
@@ -50,9 +54,9 @@ module sequencer (
   assign ok_s = ok_sync[1];
 
   // CLOCK GATE
-  // The clock stops only where the state waits on PD alone and raw PD agrees with both synchroniser
-  // stages. A PD pulse of one cycle leaves its level in the first stage only, and must still get the
-  // edges that carry it through.
+  // The always-on clock gate takes clock_stop. The clock stops only where the state waits on PD alone
+  // and raw PD agrees with both synchroniser stages. A PD pulse of one cycle leaves its level in the
+  // first stage only, and must still get the edges that carry it through.
   always_comb begin
     case (state)
       OFF:     clock_enable = !(timeout ? (!pd && pd_sync == 2'b00) : (pd && pd_sync == 2'b11));
@@ -61,21 +65,17 @@ module sequencer (
     endcase
   end
 
-  clock_gate u_clock_gate (
-      .clk   (clk),
-      .enable(clock_enable),
-      .gclk  (gclk)
-  );
+  assign clock_stop = !clock_enable;
 
   // SYNCHRONISERS
-  always_ff @(posedge gclk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pd_sync <= 2'b11;
       ok_sync <= 2'b00;
       ok_last <= 1'b0;
       high_count <= '0;
     end else begin
-      pd_sync <= {pd_sync[0], pd};
+      pd_sync <= pd_sync_next;
       ok_sync <= {ok_sync[0], vpp_ok};
       ok_last <= ok_s;
       if (!ok_s) high_count <= '0;
@@ -129,7 +129,7 @@ module sequencer (
   end
 
   // STATE AND COUNTERS
-  always_ff @(posedge gclk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= OFF;
       count      <= '0;
@@ -146,7 +146,7 @@ module sequencer (
   // COMPARATOR PROOF
   // A rising vpp_ok counts only after the comparator was seen low with its divider discharged,
   // because the divider's speed-up capacitors put a share of a charged VPP on the tap the moment it closes.
-  always_ff @(posedge gclk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       low_seen  <= 1'b0;
       rise_seen <= 1'b0;
@@ -159,9 +159,20 @@ module sequencer (
     end
   end
 
+  // IDLE
+  // Registered from the next state, because the clock stops on the edge that enters this OFF and no
+  // later edge would register it. Reset leaves the same state, so idle resets high.
+  assign pd_sync_next = {pd_sync[0], pd};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) idle <= 1'b1;
+    else idle <= state_next == OFF && !timeout_next && pd_sync_next == 2'b11;
+  end
+
   // OUTPUTS
-  // Registered from the next state, so no decode glitch reaches the analog blocks.
-  always_ff @(posedge gclk or negedge rst_n) begin
+  // Registered from the next state, so no decode glitch reaches the analog blocks. They leave the
+  // switched rail active low, so each isolation gate on the always-on rail is one NOR2 with pg low.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bias_en <= 1'b0;
       div_en  <= 1'b0;
@@ -180,5 +191,14 @@ module sequencer (
       ready   <= state_next == ON;
     end
   end
+
+  assign bias_en_n = !bias_en;
+  assign div_en_n  = !div_en;
+  assign pump_en_n = !pump_en;
+  assign boost_n   = !boost;
+  assign assist_n  = !assist;
+  assign gate_en_n = !gate_en;
+  assign ready_n   = !ready;
+  assign timeout_n = !timeout;
 
 endmodule

@@ -1,11 +1,10 @@
 * Huarail top level
-.include $ROOT/spice/sequencer_io.spice
 
 .subckt huarail VDD VDDSEQ VSS CLK PD RST_N VREF IBIAS VPP GATE READY TIMEOUT
 
 * SEQUENCER
-* A deck includes the logic, huarail_sequencer, from the RTL (spice/sequencer_rtl.spice) or from
-* the synthesised netlist (build/netlist/huarail_sequencer.spice).
+* A deck includes sequencer_io from the RTL in Icarus (spice/sequencer_rtl.spice), or from the
+* always-on cells, the header and the synthesised logic (spice/sequencer_cells.spice).
 xsequencer CLK RST_N PD vpp_ok bias_en div_en pump_en boost assist gate_en READY TIMEOUT VDDSEQ VSS sequencer_io
 
 * PUMP

@@ -3,8 +3,9 @@
 
 module reset_test;
 
-  localparam int Cases = 7;
-  localparam int Outputs = 8;
+  localparam int Cases = 8;
+  localparam int Outputs = 9;
+  localparam int Cosim = 7;             // the case that runs the whole-circuit benches' wrapper
   localparam real HalfPeriod = 25.0;
   localparam time RunTime = 40us;
 
@@ -15,26 +16,38 @@ module reset_test;
       "clock unknown in reset",
       "clock running, PD low at release",
       "reset during a wake, inputs unknown in reset",
-      "clock stopped at release, started later"
+      "clock stopped at release, started later",
+      "reset low from time 0 without an edge, clock started later"
   };
   string output_name[Outputs] = '{
-      "bias_en", "div_en", "pump_en", "boost", "assist", "gate_en", "ready", "timeout"
+      "bias_en", "div_en", "pump_en", "boost", "assist", "gate_en", "ready", "timeout", "sleep"
   };
 
   bit unknown[Cases][Outputs];
   int events = 0;
   bit finished[Cases];
+  bit woke[Cases];
 
   for (genvar index = 0; index < Cases; index++) begin : cases
-    logic clk, rst_n, pd, vpp_ok;
-    logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout;
+    // Inputs start unknown, except in the last case, where they hold defined levels from time 0
+    // with no event, as ngspice hands them to the co-simulated logic (design review RV17).
+    logic clk = index == Cosim ? 1'b0 : 1'bx;
+    logic rst_n = index == Cosim ? 1'b0 : 1'bx;
+    logic pd = index == Cosim ? 1'b0 : 1'bx;
+    logic vpp_ok = index == Cosim ? 1'b0 : 1'bx;
+    logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout, sleep;
     logic [Outputs-1:0] outputs;
     bit clock_on = 0;
     bit checking = 0;
 
-    sequencer dut (.*);
+    if (index == Cosim) begin : cosim
+      sequencer_cosim dut (.*);
+      assign sleep = dut.sleep;
+    end else begin : top
+      sequencer_top dut (.*);
+    end
 
-    assign outputs = {timeout, ready, gate_en, assist, boost, pump_en, div_en, bias_en};
+    assign outputs = {sleep, timeout, ready, gate_en, assist, boost, pump_en, div_en, bias_en};
 
     // CLOCK
     // The clock starts unknown and toggles only while clock_on is set.
@@ -64,6 +77,11 @@ module reset_test;
     always @(outputs) if (checking) check_outputs();
     always @(clk) if (checking) #1 check_outputs();
 
+    // WAKE
+    // Every case ends with PD low and the clock running, so a wake must start after the last release.
+    always @(negedge rst_n) woke[index] = 0;
+    always @(posedge bias_en) if (rst_n === 1'b1) woke[index] = 1;
+
     task automatic assert_reset();
       rst_n = 1'b0;
       #1 checking = 1;
@@ -72,10 +90,6 @@ module reset_test;
 
     // STIMULUS
     initial begin
-      clk = 1'bx;
-      rst_n = 1'bx;
-      pd = 1'bx;
-      vpp_ok = 1'bx;
       case (index)
         0: begin
           clk = 1'b0;
@@ -145,6 +159,12 @@ module reset_test;
           #100 rst_n = 1'b1;
           #1000 clock_on = 1;
         end
+        7: begin
+          #1 checking = 1;
+          check_outputs();
+          #299 rst_n = 1'b1;
+          #2700 clock_on = 1;
+        end
       endcase
       #(RunTime - $time);
       check_outputs();
@@ -159,6 +179,7 @@ module reset_test;
     total = 0;
     foreach (unknown[index, bit_index]) total += unknown[index][bit_index];
     foreach (finished[index]) if (!finished[index]) $display("case %0d did not finish", index);
+    foreach (woke[index]) if (!woke[index]) $display("case %0d started no wake", index);
     $display("reset test: %0d cases, %0d outputs each", Cases, Outputs);
     $display("unknown_outputs = %0d", total);
     $finish;

@@ -1,14 +1,14 @@
-// Directed cases of the sequencer's clock gate, timeout, comparator proof and assist unit.
+// Directed cases of the sequencer's clock gate, sleep, timeout, comparator proof and assist unit.
 `timescale 1ns / 1ps
 
 module sequencer_cases;
 
   logic clk = 0, rst_n = 0, pd = 1, vpp_ok = 0;
-  logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout;
+  logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout, sleep;
   int failures = 0;
   int checks = 0;
 
-  sequencer dut (.*);
+  sequencer_top dut (.*);
 
   always #25 clk = !clk;
 
@@ -94,7 +94,9 @@ module sequencer_cases;
     pd = 1;
     wait_cycles(20);
     check(!bias_en && !div_en && !pump_en && !gate_en, "OFF after DRAIN");
+    check(sleep, "sleep after DRAIN");
     #1000 pd = 0;
+    #1 check(!sleep, "PD low clears sleep at once");
     wait_ready(300, seen);
     check(seen, "wake from OFF");
 
@@ -107,10 +109,12 @@ module sequencer_cases;
     check(timeout && !pump_en && !gate_en && !ready, "timeout with vpp_ok stuck low");
     wait_cycles(50);
     check(timeout && !bias_en, "timeout holds in OFF while PD stays low");
+    check(!sleep, "no sleep while TIMEOUT is set");
     stuck_low = 0;
     pd = 1;
     wait_cycles(4);
     check(!timeout, "PD clears TIMEOUT");
+    check(sleep, "sleep once TIMEOUT clears");
     pd = 0;
     wait_ready(300, seen);
     check(seen, "wake after timeout cleared");

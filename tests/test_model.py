@@ -13,10 +13,12 @@ import model_plots  # noqa: E402
 import model_run  # noqa: E402
 from model import detector, fit, hold, pump  # noqa: E402
 from model.loop import DESIGN, RANGES, Loop, LoopParameters  # noqa: E402
-from model.sequencer import CONNECT, CONNECT_CYCLES, DRAIN, ON, RAMP, SETTLE, Sequencer  # noqa: E402
+from model.sequencer import (CONNECT, CONNECT_CYCLES, DRAIN, DRAIN_CYCLES, OFF, ON, RAMP, SETTLE,  # noqa: E402
+                             Sequencer)
 from model.wake import simulate_wake, wake_time  # noqa: E402
 
 PERIOD = 50e-9
+RTL = ("sequencer_top.sv", "always_on.sv", "sequencer.sv", "clock_gate.sv")
 
 
 def quiet(**changes):
@@ -361,13 +363,21 @@ def test_model_record_must_be_there_and_whole(tmp_path):
 
 # SEQUENCER AND WAKE
 
-def clock_until(sequencer, cycles, pd, vpp_ok):
+def clock_until(sequencer, cycles, pd, vpp_ok, rst_n=True):
     for _ in range(cycles):
-        sequencer.clock(pd, vpp_ok)
+        sequencer.clock(pd, vpp_ok, rst_n)
+
+
+def awake():
+    """A sequencer out of reset with PD low, its rail up and its logic just out of reset."""
+    sequencer = Sequencer()
+    clock_until(sequencer, 2, False, False)
+    assert sequencer.pg and not sequencer.sleep and sequencer.state == OFF
+    return sequencer
 
 
 def test_sequencer_timing_and_timeout():
-    sequencer = Sequencer()
+    sequencer = awake()
     clock_until(sequencer, 3, False, False)
     assert sequencer.state == SETTLE and sequencer.outputs.bias_en and not sequencer.outputs.div_en
     clock_until(sequencer, 8, False, False)
@@ -379,7 +389,7 @@ def test_sequencer_timing_and_timeout():
 
 
 def test_sequencer_reaches_on_after_connect():
-    sequencer = Sequencer()
+    sequencer = awake()
     clock_until(sequencer, 19, False, False)
     clock_until(sequencer, 3, False, True)
     assert sequencer.state == CONNECT and sequencer.outputs.gate_en and sequencer.outputs.assist
@@ -387,6 +397,76 @@ def test_sequencer_reaches_on_after_connect():
     assert sequencer.state == CONNECT
     clock_until(sequencer, 1, False, True)
     assert sequencer.state == ON and sequencer.outputs.ready and not sequencer.outputs.assist
+
+
+def test_sleep_after_reset_with_pd_high():
+    # pg rises on the second gated edge, where the logic held in reset already rests in OFF.
+    sequencer = Sequencer()
+    clock_until(sequencer, 1, True, False)
+    assert not sequencer.sleep and sequencer.pg_first and not sequencer.pg
+    clock_until(sequencer, 1, True, False)
+    assert sequencer.sleep and not sequencer.pg
+    assert not sequencer.gate_enable(True)
+
+
+def test_wake_from_sleep_takes_two_more_cycles():
+    sequencer = Sequencer()
+    clock_until(sequencer, 5, True, False)
+    edges = 0
+    while sequencer.state != SETTLE:
+        sequencer.clock(False, False)
+        edges += 1
+    assert edges == 5
+    fresh = awake()
+    edges = 0
+    while fresh.state != SETTLE:
+        fresh.clock(False, False)
+        edges += 1
+    assert edges == 3
+
+
+def test_sleep_on_the_edge_that_ends_drain():
+    sequencer = awake()
+    clock_until(sequencer, 19, False, False)
+    clock_until(sequencer, 3, True, False)
+    assert sequencer.state == DRAIN and not sequencer.sleep
+    clock_until(sequencer, DRAIN_CYCLES - 1, True, False)
+    assert sequencer.state == DRAIN
+    clock_until(sequencer, 1, True, False)
+    assert sequencer.sleep and not any(vars(sequencer.outputs).values())
+
+
+def test_sleep_on_the_edge_that_clears_timeout():
+    sequencer = awake()
+    clock_until(sequencer, 300, False, False)
+    assert sequencer.outputs.timeout and sequencer.state == OFF and not sequencer.gate_enable(False)
+    clock_until(sequencer, 2, True, False)
+    assert sequencer.outputs.timeout and not sequencer.sleep
+    clock_until(sequencer, 1, True, False)
+    assert sequencer.sleep and not sequencer.registers.timeout
+
+
+@pytest.mark.parametrize("width, wakes", [(1, False), (2, False), (3, True)])
+def test_pd_pulse_while_the_rail_starts(width, wakes):
+    # The logic first samples PD on the third edge after PD falls, so a pulse over it starts a wake.
+    sequencer = Sequencer()
+    clock_until(sequencer, 5, True, False)
+    clock_until(sequencer, width, False, False)
+    started = False
+    for _ in range(30):
+        started |= sequencer.outputs.bias_en
+        sequencer.clock(True, False)
+    assert started == wakes
+    assert sequencer.sleep and sequencer.state == OFF
+
+
+def test_reset_clears_sleep_and_holds_the_outputs_off():
+    sequencer = Sequencer()
+    clock_until(sequencer, 5, True, False)
+    sequencer.reset()
+    assert not sequencer.sleep and not sequencer.pg
+    clock_until(sequencer, 3, True, False, rst_n=False)
+    assert not sequencer.pg and not any(vars(sequencer.outputs).values())
 
 
 def segments(generator, cycles, shortest, longest, high_share):
@@ -398,23 +478,23 @@ def segments(generator, cycles, shortest, longest, high_share):
 
 
 def test_sequencer_model_matches_rtl_cycle_for_cycle(tmp_path):
-    # Long PD runs let wakes reach ON, short ones hit the clock gate and the synchronisers,
-    # and vpp_ok toggles in runs of 1 to 40 cycles.
+    # Long PD runs let wakes reach ON, short ones hit the clock gate, the synchronisers and the
+    # rail's start from sleep, and vpp_ok toggles in runs of 1 to 40 cycles.
     generator = np.random.default_rng(7)
-    cycles = 20000
+    cycles = 30000
     pd = []
     while len(pd) < cycles:
-        long = generator.random() < 0.6
+        long = generator.random() < 0.5
         pd += [0] * int(generator.integers(150, 700) if long else generator.integers(1, 6))
         pd += [1] * int(generator.integers(1, 60))
     pd = pd[:cycles]
     vpp_ok = segments(generator, cycles, 1, 40, 0.6)
-    reset = [0, 0] + [int(generator.random() > 0.002) for _ in range(cycles - 2)]
+    reset = [0, 0] + [int(generator.random() > 0.003) for _ in range(cycles - 2)]
     stimulus = tmp_path / "stimulus.txt"
     stimulus.write_text("".join(f"{r} {p} {o}\n" for r, p, o in zip(reset, pd, vpp_ok)))
 
     image = tmp_path / "lockstep.vvp"
-    sources = [ROOT / "tests/cases/sequencer_lockstep.sv", ROOT / "rtl/sequencer.sv", ROOT / "rtl/clock_gate.sv"]
+    sources = [ROOT / "tests/cases/sequencer_lockstep.sv", *(ROOT / "rtl" / name for name in RTL)]
     subprocess.run(["iverilog", "-g2012", "-s", "sequencer_lockstep", "-o", image, *sources], check=True)
     lines = subprocess.run(["vvp", "-n", image, f"+stimulus={stimulus}"], check=True, capture_output=True,
                            text=True).stdout.split("\n")
@@ -424,16 +504,27 @@ def test_sequencer_model_matches_rtl_cycle_for_cycle(tmp_path):
     sequencer = Sequencer()
     names = ("bias_en", "div_en", "pump_en", "boost", "assist", "gate_en", "ready", "timeout")
     visited = set()
+    pulses = set()
+    resets = set()
+    low_run, low_from_sleep = 0, False
     for cycle, (r, p, o, line) in enumerate(zip(reset, pd, vpp_ok, lines)):
-        if r:
-            sequencer.clock(bool(p), bool(o))
-        else:
-            sequencer.reset()
-        state, flags = line.split()
+        if not p and not low_run:
+            low_from_sleep = sequencer.sleep
+        if not r:
+            resets.add("sleep" if sequencer.sleep else "rail start" if not sequencer.pg else "logic")
+        sequencer.clock(bool(p), bool(o), bool(r))
+        state, flags, always_on = line.split()
         model = "".join(str(int(getattr(sequencer.outputs, name))) for name in names)
-        assert (int(state), flags) == (sequencer.state, model), f"cycle {cycle}"
-        visited.add((sequencer.state, sequencer.outputs.timeout))
-    assert {(state, False) for state in range(6)} <= visited and (DRAIN, True) in visited
+        model_always_on = f"{int(sequencer.sleep)}{int(sequencer.pg)}"
+        assert (int(state), flags, always_on) == (sequencer.state, model, model_always_on), f"cycle {cycle}"
+        visited.add((sequencer.state, sequencer.outputs.timeout, sequencer.sleep))
+        if p and low_run and low_from_sleep and r:
+            pulses.add(low_run)
+        low_run = 0 if p else low_run + 1
+    assert {(state, False, False) for state in range(6)} <= visited and (DRAIN, True, False) in visited
+    assert (OFF, False, True) in visited
+    assert {1, 2, 3} <= pulses
+    assert {"sleep", "rail start", "logic"} <= resets
 
 
 def test_model_wake_follows_the_sequencer():
@@ -443,6 +534,16 @@ def test_model_wake_follows_the_sequencer():
     connect = time[np.flatnonzero(np.diff(waves["gate_en"]) > 0)[0] + 1]
     assert connect - 1e-6 < took < connect - 1e-6 + 0.5e-6
     assert 2.4 < waves["gate"][-1] < 2.6
+
+
+def test_model_wake_starts_from_sleep():
+    # PD falls on the edge at 1 us: header and pg take two edges, the PD synchroniser two more,
+    # and SETTLE starts on the fifth.
+    time, waves = simulate_wake(DESIGN)
+    assert waves["sleep"][(time > 0.5e-6) & (time < 1e-6)].all()
+    assert not waves["sleep"][time > 1e-6].any()
+    first = time[np.flatnonzero(waves["bias_en"])[0]]
+    assert first == pytest.approx(1e-6 + 4 * PERIOD + PERIOD / 10)
 
 
 def test_slower_pump_wakes_later():

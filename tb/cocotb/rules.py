@@ -8,6 +8,8 @@ HIGH_CYCLES = 8
 DRAIN_CYCLES = 8
 WAKE_CYCLES = 256
 ACK_CYCLES = 4          # READY falls, a wake starts or TIMEOUT clears within this many edges of PD
+SYNC_CYCLES = 2         # stages of the PD synchroniser
+RAIL_CYCLES = 2         # gated edges from the header turning on to pg high
 
 # RAIL
 VPP_LOW = 2.3
@@ -53,8 +55,11 @@ def decode(levels):
 class Sample:
     """Levels just before one rising CLK edge.
 
-    Outputs are as the previous edge left them, pd, vpp_ok and rst_n as this edge sees them.
-    gclk_pulses counts the rising edges of the gated clock at the previous CLK edge.
+    Outputs and sleep are as the previous edge left them, pd, vpp_ok and rst_n as this edge sees them.
+    gclk_pulses counts the rising edges of the gated clock at the previous CLK edge, sleep_pulses
+    those that came with sleep high, and sleep_rises the rising edges of sleep since the last sample.
+    pg is the always-on power good, None where it is not seen, and logic_known is False if a
+    register of the logic was unknown while pg was high.
     vpp and gate come from the loop model, None where no model runs.
     """
 
@@ -64,18 +69,26 @@ class Sample:
     rst_n: int = 1
     timeout: int = 0
     gclk_pulses: int = 1
+    sleep: int = 0
+    pg: int = None
+    sleep_pulses: int = 0
+    sleep_rises: int = 0
+    logic_known: bool = True
     vpp: float = None
     gate: float = None
     state: str = None
     pd_sync: tuple = (1, 1)     # synchroniser stages as this edge finds them
     ok_sync: tuple = (0, 0)
+    powered: int = 1            # the logic out of reset on a powered rail at this edge
 
 
 class Rules:
     """Checks each sample against the sequencer's documented rules and the rail limits.
 
     The synchronisers of PD and vpp_ok are followed stage by stage over the edges that the gated
-    clock passed, so every rule reads the level that the logic acts on at that edge.
+    clock passed, so every rule reads the level that the logic acts on at that edge. The power-good
+    pair is followed the same way: pg rises on the second gated edge after the header turns on, and
+    the logic is held in reset while it is low.
     A rule that breaks counts once, with the first message kept.
     """
 
@@ -85,6 +98,7 @@ class Rules:
         self.history = []
         self.pd_sync = (1, 1)
         self.ok_sync = (0, 0)
+        self.pg_first = self.pg = 0
         self._clear_wake()
 
     def fail(self, rule, message):
@@ -116,6 +130,10 @@ class Rules:
         values = self._raw(name, len(self.history) - count, len(self.history) - 1)
         return values is not None and all(v == value for v in values)
 
+    def _powered_since(self, count):
+        values = self._raw("powered", len(self.history) - count, len(self.history) - 1)
+        return values is not None and all(values)
+
     def pd_s(self, edge):
         return self.history[edge].pd_sync[1]
 
@@ -131,24 +149,52 @@ class Rules:
     def sample(self, sample):
         index = len(self.history)
         where = f"sample {index}"
-        known = all(str(sample.levels[name]) in "01" for name in OUTPUTS) and str(sample.timeout) in "01"
-        if not self.expect("outputs_known", known, f"{where}: unknown output in {sample.levels}, timeout {sample.timeout}"):
+        known = (all(str(sample.levels[name]) in "01" for name in OUTPUTS) and str(sample.timeout) in "01"
+                 and str(sample.sleep) in "01")
+        message = f"{where}: unknown output in {sample.levels}, timeout {sample.timeout}, sleep {sample.sleep}"
+        if not self.expect("outputs_known", known, message):
             self.history.clear()
             self._clear_wake()
             return
         previous = self.history[-1] if self.history else None
         sample = dataclasses.replace(sample, levels={name: int(sample.levels[name]) for name in OUTPUTS},
-                                     timeout=int(sample.timeout), state=decode(sample.levels))
+                                     timeout=int(sample.timeout), sleep=int(sample.sleep), state=decode(sample.levels))
         state, timeout = sample.state, sample.timeout
         self.expect("state_pattern", state is not None, f"{where}: outputs {sample.levels} match no state")
+        pulses = sample.gclk_pulses
 
-        # SYNCHRONISERS
-        if previous is not None and previous.rst_n and sample.gclk_pulses:
+        # POWER GOOD AND SYNCHRONISERS AT THE PREVIOUS EDGE
+        pg_before = self.pg
+        logic_ran = previous is not None and previous.rst_n and pg_before
+        if previous is not None and previous.rst_n and not previous.sleep and pulses:
+            self.pg_first, self.pg = 1, self.pg_first
+        pg_edge = self.pg
+        if not logic_ran:
+            self.pd_sync, self.ok_sync = (1, 1), (0, 0)
+        elif pulses:
             self.pd_sync = (previous.pd, self.pd_sync[0])
             self.ok_sync = (previous.vpp_ok, self.ok_sync[0])
-        if not sample.rst_n:
+        if previous is not None:
+            self._clock_gate(index, previous, pulses, pg_before)
+            self._sleep(index, previous, sample, pulses, logic_ran, pg_edge)
+
+        # ASYNCHRONOUS RESETS
+        if sample.sleep or sample.sleep_rises or not sample.rst_n:
+            self.pg_first = self.pg = 0
+        if not (sample.rst_n and self.pg):
             self.pd_sync, self.ok_sync = (1, 1), (0, 0)
+        if sample.pg is not None:
+            self.expect("power_good", sample.pg == self.pg,
+                        f"{where}: pg {sample.pg}, expected {self.pg} on the second gated edge after the rail starts")
+        if not self.pg:
+            self.expect("isolation", state == "OFF" and not timeout,
+                        f"{where}: outputs {sample.levels}, timeout {timeout} with pg low")
+        self.expect("logic_reset_before_use", sample.logic_known,
+                    f"{where}: unknown register in the logic with pg high")
+        self.expect("no_clock_in_sleep", sample.sleep_pulses == 0,
+                    f"{where}: {sample.sleep_pulses} gated-clock pulses in sleep")
         sample.pd_sync, sample.ok_sync = self.pd_sync, self.ok_sync
+        sample.powered = int(bool(sample.rst_n and self.pg))
         self.history.append(sample)
 
         if not sample.rst_n:
@@ -162,7 +208,6 @@ class Rules:
         last = previous.state if previous is not None and previous.rst_n else None
         if last is not None:
             self._transition(index, last, state, previous, sample)
-            self._clock_gate(index, previous, sample.gclk_pulses)
         self._levels(index, state, timeout, sample)
 
         self.run = self.run + 1 if state == last else 1
@@ -177,6 +222,43 @@ class Rules:
         if state == "DISCHARGE":
             self.discharge_end = index
         self._proof(index, state)
+
+    # SLEEP
+    def _rests_after_edge(self, previous, pulses, logic_ran):
+        """True if the logic rests in OFF with TIMEOUT clear after the previous edge.
+
+        It is read from the sample before the edge, because sleep isolates the outputs that the edge set.
+        """
+        if not logic_ran:
+            return True
+        if not pulses:
+            return previous.state == "OFF" and not previous.timeout
+        if previous.state == "OFF":
+            return bool(previous.pd_sync[1])
+        if previous.state == "DRAIN":
+            return self.run == DRAIN_CYCLES and not previous.timeout
+        return False
+
+    def _sleep(self, index, previous, sample, pulses, logic_ran, pg_edge):
+        """sleep rises where the logic rests and nowhere else, and falls at once with PD or RST_N."""
+        where = f"sample {index}"
+        rises = sample.sleep_rises or (sample.sleep and not previous.sleep)
+        if rises:
+            # PD may have fallen again since, so it counts high if it was at the edge or is now.
+            rests = self._rests_after_edge(previous, pulses, logic_ran) and (previous.pd or sample.pd)
+        else:
+            rests = sample.state == "OFF" and not sample.timeout and sample.rst_n and sample.pd
+        rests = bool(rests and pg_edge and self.pd_sync == (1, 1))
+        if rises:
+            self.expect("sleep_entry", rests,
+                        f"{where}: sleep rose after {previous.state}, TIMEOUT {previous.timeout}, "
+                        f"synchroniser {self.pd_sync}, PD {sample.pd}, pg {pg_edge}")
+        elif not sample.sleep:
+            self.expect("sleep_at_rest", not rests,
+                        f"{where}: the logic rests in OFF with PD high in both stages and TIMEOUT clear, no sleep")
+        if not (sample.pd and sample.rst_n):
+            self.expect("sleep_clears", not sample.sleep,
+                        f"{where}: sleep high with PD {sample.pd}, RST_N {sample.rst_n}")
 
     # TRANSITIONS AND COUNTS
     # A state seen at sample index was chosen at edge index - 1.
@@ -261,15 +343,22 @@ class Rules:
                 self.rise_at = index
 
     # CLOCK GATE
-    def _clock_gate(self, index, previous, pulses):
+    def _clock_gate(self, index, previous, pulses, pg_before):
         """Gated-clock pulses at the previous edge.
 
-        None where the state waits on PD alone and raw PD agrees with both synchroniser stages,
-        exactly one everywhere else.
+        None in sleep, exactly one while pg is low (forced open, so the power-good pair gets its edges),
+        and with the rail up none where the state waits on PD alone and raw PD agrees with both
+        synchroniser stages, exactly one everywhere else.
         """
         edge = index - 1
         if pulses > 1:
             self.fail("gclk_glitch", f"sample {edge}: {pulses} gated-clock pulses in one cycle")
+        if previous.sleep:
+            self.expect("clock_shut_in_sleep", pulses == 0, f"sample {edge}: gated clock in sleep")
+            return
+        if not pg_before:
+            self.expect("clock_forced_open", pulses == 1, f"sample {edge}: no gated clock with pg low")
+            return
         state = previous.state
         resting = None
         if state == "ON":
@@ -299,10 +388,12 @@ class Rules:
                 self.fail("pd_acknowledge", f"{where}: {state} {ACK_CYCLES} cycles after PD rose in {early}")
 
         # WAKE START AND TIMEOUT CLEAR
-        # A DRAIN that ends with PD already low gives one cycle of OFF, so both need OFF twice.
+        # A DRAIN that ends with PD already low gives one cycle of OFF, so both need OFF twice. From sleep
+        # the count starts once pg is high, because the logic is held in reset until then.
         settled = state == "OFF" and index > ACK_CYCLES and self.history[index - 1].state == "OFF"
-        if settled and not timeout and not self.history[index - 1].timeout and self._since("pd", 0, ACK_CYCLES):
-            self.fail("wake_starts", f"{where}: OFF with PD low for {ACK_CYCLES} cycles")
+        if (settled and not timeout and not self.history[index - 1].timeout and self._since("pd", 0, ACK_CYCLES)
+                and self._powered_since(ACK_CYCLES)):
+            self.fail("wake_starts", f"{where}: OFF with PD low for {ACK_CYCLES} cycles on a powered rail")
         if settled and timeout and self._since("pd", 1, ACK_CYCLES):
             self.fail("timeout_clears", f"{where}: TIMEOUT still set {ACK_CYCLES} cycles after PD rose")
 

@@ -9,9 +9,12 @@ from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-SOURCES = [ROOT / "rtl/sequencer.sv", ROOT / "rtl/clock_gate.sv"]
+SOURCES = [ROOT / "rtl" / name for name in ("sequencer_top.sv", "always_on.sv", "sequencer.sv", "clock_gate.sv")]
+TOPLEVEL = "sequencer_top"
 TESTS = (
     "test_wake_design",
+    "test_sleep_entry",
+    "test_rail_start",
     "test_wake_ranges",
     "test_rewake_charged",
     "test_pd_in_every_state",
@@ -58,7 +61,8 @@ def read_records(path):
                 complete.add(entry["test"])
             else:
                 cases.append({"case": entry["case"], "checks": int(entry["checks"]),
-                              "failed": list(entry["failed"]), "messages": list(entry["messages"])})
+                              "failed": list(entry["failed"]), "messages": list(entry["messages"]),
+                              "notes": [str(note) for note in entry.get("notes", [])]})
         except (ValueError, KeyError, TypeError, AttributeError):
             raise BenchError(f"{path}:{number}: unreadable record") from None
     return cases, complete
@@ -109,9 +113,9 @@ def run(build_dir, tests=TESTS):
 
     runner = get_runner("icarus")
     try:
-        runner.build(sources=SOURCES, hdl_toplevel="sequencer", build_dir=build_dir, always=True,
+        runner.build(sources=SOURCES, hdl_toplevel=TOPLEVEL, build_dir=build_dir, always=True,
                      log_file=build_dir / "build.log")
-        runner.test(hdl_toplevel="sequencer", test_module="test_sequencer", testcase=list(tests),
+        runner.test(hdl_toplevel=TOPLEVEL, test_module="test_sequencer", testcase=list(tests),
                     build_dir=build_dir, test_dir=build_dir, results_xml=str(results), seed=SEED,
                     extra_env={"SEQUENCER_RECORD": str(record), **ONE_THREAD}, log_file=build_dir / "sim.log")
     except Exception as error:
@@ -126,6 +130,8 @@ def run(build_dir, tests=TESTS):
         print(f"case {case['case']}: {case['checks']} rules checked, {status}")
         for message in case["messages"]:
             print(f"    {message}")
+        for note in case["notes"]:
+            print(f"    {note}")
     for name, reason in LISTED_MISSES.items():
         if tests == TESTS and not any(case["case"] == name for case in cases):
             raise BenchError(f"listed miss {name} did not run")

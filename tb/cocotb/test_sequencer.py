@@ -6,7 +6,7 @@ import cocotb
 
 from harness import Harness
 from model.loop import DESIGN, RANGES
-from rules import ACK_CYCLES, PATTERNS, VPP_HIGH, WAKE_CYCLES
+from rules import ACK_CYCLES, DRAIN_CYCLES, PATTERNS, RAIL_CYCLES, SYNC_CYCLES, VPP_HIGH, WAKE_CYCLES
 
 WAKE_LIMIT_US = 10.0                # PD release to GATE at 90% of its final value
 READY_LIMIT = WAKE_CYCLES + 40      # cycles from PD release, past any TIMEOUT
@@ -15,6 +15,9 @@ PULSE_WIDTHS = range(1, 41)
 STATES = tuple(PATTERNS)
 RANDOM_SEEDS = (1, 2, 3)
 RANDOM_ACTIONS = 40
+SETTLE_EDGES = SYNC_CYCLES + 1                  # PD release to the edge that enters SETTLE, rail up
+SLEEP_SETTLE_EDGES = RAIL_CYCLES + SETTLE_EDGES   # the same from sleep
+REST_CYCLES = 20                                # cycles that must pass with the gated clock stopped
 
 
 def finish(test_name, records):
@@ -75,13 +78,23 @@ async def pulse(h, width):
     return low
 
 
-async def wake_case(dut, name, parameters=DESIGN, vpp=None):
+async def wake_case(dut, name, parameters=DESIGN, vpp=None, noted=False):
+    """A wake from sleep to READY, with the edges from PD release to SETTLE and to READY counted."""
     h = Harness(dut, name, parameters, vpp=vpp)
     await h.start()
-    release = h.loop.time
-    ready = await wake(h)
+    h.check("asleep", h.sleeping(), "no sleep after reset released with PD high")
+    release, first_edge = h.loop.time, h.edges
+    h.pd(0)
+    settled = await h.until(lambda: h.state() == "DISCHARGE", READY_LIMIT)
+    settle_edges = h.edges - first_edge
+    h.check("wake_from_sleep_edges", settled and settle_edges == SLEEP_SETTLE_EDGES,
+            f"SETTLE entered {settle_edges} edges after PD release from sleep, not {SLEEP_SETTLE_EDGES}")
+    ready = await h.until(h.ready, READY_LIMIT)
+    ready_edges = h.edges - first_edge
     h.check("ready", ready and not h.timeout(), f"no READY within {READY_LIMIT} cycles of PD release")
     ready_us = (h.loop.time - release) * 1e6
+    if noted:
+        h.note(f"PD release to SETTLE {settle_edges} edges, to READY {ready_edges} edges ({ready_us:.2f} us)")
     await h.cycles(HOLD_CYCLES)
     reached = h.rail_time(0.9, release)
     wake_us = None if reached is None else (reached - release) * 1e6
@@ -121,7 +134,7 @@ async def failed_wake_case(dut, name, parameters=DESIGN, forced_ok=None):
 # WAKE
 @cocotb.test()
 async def test_wake_design(dut):
-    finish("test_wake_design", [await wake_case(dut, "wake_design")])
+    finish("test_wake_design", [await wake_case(dut, "wake_design", noted=True)])
 
 
 @cocotb.test()
@@ -155,6 +168,107 @@ async def test_rewake_charged(dut):
         await h.cycles(20)
     records.append(h.stop())
     finish("test_rewake_charged", records)
+
+
+# SLEEP
+async def rests(h, what):
+    """sleep high and no gated-clock pulse for REST_CYCLES."""
+    pulses = h.gclk_total
+    await h.cycles(REST_CYCLES)
+    h.check("stays_asleep", h.sleeping() and h.gclk_total == pulses,
+            f"{h.gclk_total - pulses} gated-clock pulses, sleep {h.sleeping()} over {REST_CYCLES} cycles {what}")
+
+
+@cocotb.test()
+async def test_sleep_entry(dut):
+    records = []
+
+    # AFTER DRAIN
+    # Design review RB3: the edge that enters OFF is the gated clock's last, so sleep must rise on it.
+    h = Harness(dut, "sleep_after_drain")
+    await h.start()
+    h.check("ready", await wake(h), "no READY on the first wake")
+    await h.cycles(20)
+    first_edge = h.edges
+    h.pd(1)
+    entered = await h.until(lambda: h.state() == "OFF", SYNC_CYCLES + 1 + DRAIN_CYCLES + ACK_CYCLES)
+    edges = h.edges - first_edge
+    h.check("sleep_with_off", entered and h.sleeping(), f"sleep {h.sleeping()} as OFF is entered")
+    h.check("sleep_edge", edges == SYNC_CYCLES + 1 + DRAIN_CYCLES, f"OFF {edges} edges after PD rose in ON")
+    h.note(f"PD rise in ON to OFF and sleep {edges} edges")
+    await rests(h, "after DRAIN")
+    h.check("ready_after_sleep", await wake(h) and not h.timeout(), "no READY after sleep")
+    records.append(h.stop())
+
+    # AFTER TIMEOUT
+    h = Harness(dut, "sleep_after_timeout")
+    await h.start()
+    h.forced_ok = 0
+    h.pd(0)
+    h.check("timeout_set", await h.until(lambda: h.timeout() and h.state() == "OFF", READY_LIMIT), "no TIMEOUT")
+    await h.cycles(10)
+    h.check("awake_in_timeout", not h.sleeping(), "sleep with TIMEOUT set")
+    h.forced_ok = None
+    first_edge = h.edges
+    h.pd(1)
+    cleared = await h.until(lambda: not h.timeout(), 2 * ACK_CYCLES)
+    edges = h.edges - first_edge
+    h.check("sleep_with_clear", cleared and h.sleeping(), f"sleep {h.sleeping()} as TIMEOUT clears")
+    h.check("sleep_edge", edges == SYNC_CYCLES + 1, f"TIMEOUT cleared {edges} edges after PD rose")
+    h.note(f"PD rise in TIMEOUT to its clear and sleep {edges} edges")
+    await rests(h, "after TIMEOUT clears")
+    h.check("ready_after_sleep", await wake(h) and not h.timeout(), "no READY after sleep")
+    records.append(h.stop())
+    finish("test_sleep_entry", records)
+
+
+@cocotb.test()
+async def test_rail_start(dut):
+    records = []
+
+    # PD PULSES WHILE THE RAIL STARTS
+    # The logic first samples PD on the edge after pg rises, so a pulse still low there is a wake
+    # request. The wake it starts drains, and the logic sleeps again.
+    for width in (1, 2, 3):
+        h = Harness(dut, f"pd_pulse_{width}_in_rail_start")
+        await h.start()
+        h.check("asleep", h.sleeping(), "no sleep after reset released with PD high")
+        h.pd(0)
+        await h.cycles(width)
+        h.pd(1)
+        started = False
+        for _ in range(SLEEP_SETTLE_EDGES + DRAIN_CYCLES + ACK_CYCLES):
+            started |= h.state() != "OFF"
+            await h.cycles(1)
+        wakes = width > RAIL_CYCLES
+        h.check("wake_started" if wakes else "no_wake", started == wakes,
+                f"a {width}-cycle PD pulse {'started' if started else 'left'} a wake")
+        h.check("asleep_again", h.sleeping() and h.state() == "OFF" and not h.timeout(),
+                f"sleep {h.sleeping()}, state {h.state()}, TIMEOUT {h.timeout()} after a {width}-cycle PD pulse")
+        await rests(h, f"after a {width}-cycle PD pulse")
+        h.check("ready_after_pulse", await wake(h) and not h.timeout(), "no READY after the pulse")
+        records.append(h.stop())
+
+    # RST_N IN SLEEP
+    h = Harness(dut, "reset_in_sleep")
+    await h.start()
+    h.check("asleep", h.sleeping(), "no sleep after reset released with PD high")
+    await h.reset(3)
+    await h.cycles(RAIL_CYCLES + 1)
+    h.check("asleep_again", h.sleeping(), "no sleep after reset released with PD high")
+    h.check("ready_after_reset", await wake(h) and not h.timeout(), "no READY after reset in sleep")
+    records.append(h.stop())
+
+    # RST_N WHILE THE RAIL STARTS
+    h = Harness(dut, "reset_in_rail_start")
+    await h.start()
+    h.pd(0)
+    await h.cycles(1)
+    await h.reset(3)
+    h.check("ready_after_reset", await h.until(h.ready, READY_LIMIT) and not h.timeout(),
+            "no READY after reset released with PD low")
+    records.append(h.stop())
+    finish("test_rail_start", records)
 
 
 # PD
@@ -233,6 +347,34 @@ async def test_clock_stopped(dut):
             f"READY high {ACK_CYCLES} cycles after CLK restarts with PD high")
     h.check("off_after_restart", await h.until_state("OFF", 4 + 8 + 4), "no OFF after CLK restarts")
     h.check("ready_after_restart", await wake(h), "no READY on the next wake")
+    records.append(h.stop())
+
+    # STOPPED IN SLEEP
+    h = Harness(dut, "clock_stopped_in_sleep")
+    await h.start()
+    h.check("asleep", h.sleeping(), "no sleep after reset released with PD high")
+    h.stop_clock()
+    pulses, held = h.gclk_total, h.levels()
+    await h.cycles(40)
+    h.check("nothing_moves", h.levels() == held and h.sleeping() and h.gclk_total == pulses,
+            f"outputs {h.levels()}, sleep {h.sleeping()}, {h.gclk_total - pulses} gated-clock pulses with CLK stopped")
+    h.start_clock()
+    await rests(h, "after CLK restarts")
+    h.check("ready_after_restart", await wake(h) and not h.timeout(), "no READY after CLK restarts")
+    records.append(h.stop())
+
+    # PD RELEASED IN SLEEP WITH CLK STOPPED
+    h = Harness(dut, "clock_stopped_pd_released_in_sleep")
+    await h.start()
+    h.stop_clock()
+    pulses, held = h.gclk_total, h.levels()
+    h.pd(0)
+    await h.cycles(40)
+    h.check("nothing_moves", h.levels() == held and not h.sleeping() and h.gclk_total == pulses,
+            f"outputs {h.levels()}, sleep {h.sleeping()}, {h.gclk_total - pulses} gated-clock pulses with CLK stopped")
+    h.start_clock()
+    h.check("ready_after_restart", await h.until(h.ready, READY_LIMIT) and not h.timeout(),
+            "no READY after CLK restarts")
     records.append(h.stop())
 
     # STOPPED IN EVERY STATE WITH PD UNCHANGED

@@ -4,9 +4,9 @@
 module sequencer_lockstep;
 
   logic clk = 0, rst_n = 0, pd = 1, vpp_ok = 0;
-  logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout;
+  logic bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout, sleep;
 
-  sequencer dut (.*);
+  sequencer_top dut (.*);
 
   integer stimulus, fields, reset_level, pd_level, ok_level;
   string path;
@@ -26,7 +26,8 @@ module sequencer_lockstep;
       pd = pd_level[0];
       vpp_ok = ok_level[0];
       #25 clk = 1;
-      #1 $display("%0d %b%b%b%b%b%b%b%b", dut.state, bias_en, div_en, pump_en, boost, assist, gate_en, ready, timeout);
+      #1 $display("%0d %b%b%b%b%b%b%b%b %b%b", dut.u_logic.state, bias_en, div_en, pump_en, boost, assist,
+                  gate_en, ready, timeout, sleep, dut.u_always_on.pg);
       #24 clk = 0;
     end
   end
