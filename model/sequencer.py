@@ -67,7 +67,7 @@ class Sequencer:
         """The asynchronous paths: the reset-dominant sleep latch, the power-good reset and the logic's reset."""
         if not (pd and rst_n):
             self.sleep = False
-        elif self.idle and self.pg:
+        elif self.idle or not self.pg:
             self.sleep = True
         if self.sleep or not rst_n:
             self.pg_first = self.pg = False

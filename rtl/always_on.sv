@@ -33,10 +33,12 @@ module always_on (
   logic gate_enable;
 
   // SLEEP LATCH
-  // Reset-dominant: PD low or RST_N low clears it at once, so a wake never waits for the clock.
+  // Reset-dominant: PD low or RST_N low clears it at once, so a wake never waits for the clock. While
+  // pg is low the logic is held in reset, which is the resting OFF, so idle reads high then. Without
+  // that, RST_N released with PD high and CLK stopped would leave the logic powered.
   always_latch begin
     if (!(pd && rst_n)) sleep = 1'b0;
-    else if (idle && pg) sleep = 1'b1;
+    else if (idle || !pg) sleep = 1'b1;
   end
 
   // CLOCK GATE

@@ -400,13 +400,24 @@ def test_sequencer_reaches_on_after_connect():
 
 
 def test_sleep_after_reset_with_pd_high():
-    # pg rises on the second gated edge, where the logic held in reset already rests in OFF.
+    # The logic held in reset rests in OFF, so sleep sets before any edge, and no edge passes.
     sequencer = Sequencer()
-    clock_until(sequencer, 1, True, False)
-    assert not sequencer.sleep and sequencer.pg_first and not sequencer.pg
-    clock_until(sequencer, 1, True, False)
+    sequencer.settle(True, False)
+    assert not sequencer.sleep
+    sequencer.settle(True, True)
     assert sequencer.sleep and not sequencer.pg
     assert not sequencer.gate_enable(True)
+    clock_until(sequencer, 2, True, False)
+    assert sequencer.sleep and not sequencer.pg_first and not sequencer.pg
+
+
+def test_pd_pulse_before_power_good_sleeps_at_once():
+    sequencer = Sequencer()
+    clock_until(sequencer, 3, True, False)
+    sequencer.clock(False, False)
+    assert not sequencer.sleep and sequencer.pg_first and not sequencer.pg
+    sequencer.settle(True)
+    assert sequencer.sleep and not sequencer.pg_first
 
 
 def test_wake_from_sleep_takes_two_more_cycles():

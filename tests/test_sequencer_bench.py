@@ -124,16 +124,23 @@ def test_output_and_clock_in_sleep_are_caught():
     off = dict(zip(rules.OUTPUTS, rules.PATTERNS["OFF"]))
     on = dict(zip(rules.OUTPUTS, rules.PATTERNS["ON"]))
     checker = rules.Rules()
-    # Out of reset with PD high: pg on the second gated edge, and sleep at once
-    for _ in range(2):
-        checker.sample(rules.Sample(levels=off, pd=1, vpp_ok=0, sleep=0, pg=0))
-    checker.sample(rules.Sample(levels=off, pd=1, vpp_ok=0, sleep=1, pg=0, sleep_rises=1))
+    # Out of reset with PD high the logic held in reset rests, so sleep sets before any gated edge
+    checker.sample(rules.Sample(levels=off, pd=1, vpp_ok=0, gclk_pulses=0, sleep=1, pg=0, sleep_rises=1))
+    checker.sample(rules.Sample(levels=off, pd=1, vpp_ok=0, gclk_pulses=0, sleep=1, pg=0))
     assert checker.failures == {}
     checker.sample(rules.Sample(levels=off, pd=1, vpp_ok=0, gclk_pulses=0, sleep=1, pg=0, sleep_pulses=1))
     checker.sample(rules.Sample(levels=off, pd=1, vpp_ok=0, gclk_pulses=1, sleep=1, pg=0))
     checker.sample(rules.Sample(levels=on, pd=1, vpp_ok=0, gclk_pulses=0, sleep=1, pg=0))
     checker.sample(rules.Sample(levels=off, pd=0, vpp_ok=0, gclk_pulses=0, sleep=1, pg=0))
     assert {"no_clock_in_sleep", "clock_shut_in_sleep", "isolation", "sleep_clears"} <= set(checker.failures)
+
+
+def test_no_sleep_while_held_in_reset_is_caught():
+    off = dict(zip(rules.OUTPUTS, rules.PATTERNS["OFF"]))
+    checker = rules.Rules()
+    for _ in range(3):
+        checker.sample(rules.Sample(levels=off, pd=1, vpp_ok=0, gclk_pulses=0, sleep=0, pg=0))
+    assert "sleep_at_rest" in checker.failures
 
 
 def test_unknown_logic_with_pg_high_is_caught():

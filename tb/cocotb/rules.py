@@ -248,7 +248,9 @@ class Rules:
             rests = self._rests_after_edge(previous, pulses, logic_ran) and (previous.pd or sample.pd)
         else:
             rests = sample.state == "OFF" and not sample.timeout and sample.rst_n and sample.pd
-        rests = bool(rests and pg_edge and self.pd_sync == (1, 1))
+        # With pg low the logic is held in reset, which is the resting OFF, so sleep follows PD and RST_N.
+        held = not pg_edge and (rises or (sample.pd and sample.rst_n))
+        rests = bool((rests and pg_edge and self.pd_sync == (1, 1)) or held)
         if rises:
             self.expect("sleep_entry", rests,
                         f"{where}: sleep rose after {previous.state}, TIMEOUT {previous.timeout}, "
