@@ -1,4 +1,4 @@
-CELLS := clkbuf doubler vppcap divider comparator shifter driver
+CELLS := clkbuf doubler vppcap divider comparator shifter driver seqswitch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
@@ -129,6 +129,13 @@ model-plots: all $(PIP_STAMP)
 		--wake-runs $(MODEL_RUNS)/load $(MODEL_RUNS)/clock_10 $(MODEL_RUNS)/clock_40 \
 		--hold-runs $(MODEL_RUNS)/hold/spec/hold --png doc/model_wake.png > $(MODEL_RUNS)/summary.md
 	cat $(MODEL_RUNS)/summary.md
+
+# Sequencer on the kit's cells through a wake that ends in TIMEOUT, then PD to clear it and sleep.
+# The 256 waking cycles cost about 50 CPU minutes, so this runs outside CI and its result is recorded.
+.PHONY: sequencer-timeout
+sequencer-timeout: all
+	signoff sim signoff/huarail.toml sequencer_current --corner typical --at timeout_wake=1 --at phases=1 \
+		--out build/signoff/sequencer_timeout
 
 # Sequencer through the kit's OpenROAD flow, with its slack and route figures
 .PHONY: flow

@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, average, read_waveforms  # noqa: E402
 
 PROBE = re.compile(r"^v\.(?:\S+\.)?vprobe_((?:[a-z0-9]+_)*[a-z0-9]+)__(\w+)#branch$")
-SUPPLY = "vddseq#branch"
+SUPPLY = "vddsw#branch"
+RAIL = "vddsw"
+STATE = ("ready_n", "clock_stop")  # low and high in ON
 
 
 def cell_currents(path):
@@ -23,7 +25,13 @@ def cell_currents(path):
     probes = [name for name in header if PROBE.match(name.lower())]
     if not probes:
         raise MeasureError(f"{path}: no cell supply probe")
-    time, waves = read_waveforms(path, probes + [SUPPLY])
+    time, waves = read_waveforms(path, probes + [SUPPLY, RAIL, *STATE])
+
+    # The figures belong to ON, so a run that never got there must not pass for it.
+    half = waves[RAIL].min() / 2
+    ready_n, clock_stop = (waves[name] for name in STATE)
+    if ready_n.max() > half or clock_stop.min() < half:
+        raise MeasureError(f"{path}: the logic is not resting in ON (ready_n low, clock_stop high)")
     cells = {}
     for name in probes:
         kind, instance = PROBE.match(name.lower()).groups()

@@ -8,10 +8,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from decks import RunError, header_params, limited_init, simulate  # noqa: E402
 
+BENCHES = ["hold", "wake", "wake_late_clock", "powerdown"]
+
+
+def figures(bench, folder, vdd, settle=4e-6, window=100e-6):
+    """Figures of one run from the waveform file that its deck wrote in folder."""
+    function, names = measure.BENCHES[bench]
+    extra = {"settle": settle, "window": window} if bench == "powerdown" else {}
+    time, waves = measure.read_waveforms(Path(folder) / f"{bench}.txt", names)
+    result = function(time, waves, vdd, **extra)
+    result["simulated_us"] = time[-1] * 1e6
+    return result
+
 
 def main():
     parser = argparse.ArgumentParser(description="A whole-circuit deck run with the voltage-limited PSP103, then measured")
-    parser.add_argument("bench", choices=["hold", "wake"])
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--settle-us", type=float, default=4.0, help="power-down: wait after PD rises again")
+    parser.add_argument("--window-us", type=float, default=100.0, help="power-down: each averaging window at rest")
     arguments = parser.parse_args()
     environment = dict(os.environ)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
@@ -26,12 +40,9 @@ def main():
     folder, _, seconds = simulate(arguments.bench, f"bench/{arguments.bench}.sp", dict(environment, SIGNOFF_VDD=vdd),
                                   params, init)
 
-    function, names = measure.BENCHES[arguments.bench]
-    time, waves = measure.read_waveforms(folder / f"{arguments.bench}.txt", names)
-    figures = function(time, waves, float(vdd))
-    figures["cpu_s"] = seconds
-    figures["simulated_us"] = time[-1] * 1e6
-    for name, value in figures.items():
+    result = figures(arguments.bench, folder, float(vdd), arguments.settle_us * 1e-6, arguments.window_us * 1e-6)
+    result["cpu_s"] = seconds
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -86,6 +86,25 @@ def wake(time, waves, vdd):
     }
 
 
+def wake_late_clock(time, waves, vdd):
+    """A wake whose clock starts after the reset and PD releases, timed from the first CLK edge."""
+    reset = next_edge(time, waves["rst_n"], vdd / 2, "rise", time[0], "RST_N release")
+    release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
+    clock = next_edge(time, waves["clk"], vdd / 2, "rise", time[0], "CLK edge")
+    if clock <= max(reset, release):
+        raise MeasureError(f"CLK starts at {clock * 1e6:.3f} us, before the reset and PD are released")
+    gate_final = waves["gate"][-1]
+    gate_up = next_edge(time, waves["gate"], 0.9 * gate_final, "rise", clock, "GATE at 90% of final")
+    ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", clock, "READY")
+    return {
+        "wake_time_us": (gate_up - clock) * 1e6,
+        "ready_time_us": (ready_up - clock) * 1e6,
+        "gate_final_v": gate_final,
+        "vpp_peak_v": waves["vpp"][time >= release].max(),
+        "clock_delay_us": (clock - release) * 1e6,
+    }
+
+
 def hold(time, waves, vdd):
     """VPP window and VDD current over whole hold cycles. A cycle runs from one burst start to the next."""
     release = next_edge(time, waves["pd"], vdd / 2, "fall", time[0], "PD release")
@@ -103,11 +122,16 @@ def hold(time, waves, vdd):
 
 
 def powerdown(time, waves, vdd, settle, window):
-    """Supply currents at rest, in the last two windows before the release, and after the wake."""
+    """Supply currents at rest, in the last two windows before the clock starts, and after the wake.
+
+    The rest ends at the first CLK edge or at the release, whichever comes first, because the
+    sequencer draws its wake current from the clock's first edges.
+    """
     powered = next_edge(time, waves["pd"], vdd / 2, "rise", time[0], "PD high from power-up")
     release = next_edge(time, waves["pd"], vdd / 2, "fall", powered, "PD release")
-    if release - 2 * window < powered:
-        raise MeasureError("the rest before the release is shorter than two windows")
+    rest_end = min(release, next_edge(time, waves["clk"], vdd / 2, "rise", time[0], "CLK edge"))
+    if rest_end - 2 * window < powered:
+        raise MeasureError("the rest before the clock starts is shorter than two windows")
     ready_up = next_edge(time, waves["ready"], vdd / 2, "rise", release, "READY after the release")
     down = next_edge(time, waves["pd"], vdd / 2, "rise", release, "PD rising after the wake")
     if ready_up > down:
@@ -118,9 +142,9 @@ def powerdown(time, waves, vdd, settle, window):
     # AT REST
     supply = -waves["i(vdd)"]
     sequencer = -waves["i(vddseq)"]
-    earlier = average(time, supply, release - 2 * window, release - window)
-    rest = average(time, supply, release - window, release)
-    rest_sequencer = average(time, sequencer, release - window, release)
+    earlier = average(time, supply, rest_end - 2 * window, rest_end - window)
+    rest = average(time, supply, rest_end - window, rest_end)
+    rest_sequencer = average(time, sequencer, rest_end - window, rest_end)
 
     # AFTER THE WAKE
     after = average(time, supply, down + settle, time[-1])
@@ -130,10 +154,12 @@ def powerdown(time, waves, vdd, settle, window):
     return {
         "ivdd_pd_na": max(rest, after) * 1e9,
         "iseq_pd_na": max(rest_sequencer, after_sequencer) * 1e9,
+        "iseq_rest_na": rest_sequencer * 1e9,
+        "iseq_after_wake_na": after_sequencer * 1e9,
         "ivdd_rest_na": rest * 1e9,
         "ivdd_settle_na": abs(rest - earlier) * 1e9,
         "ivdd_after_wake_na": after * 1e9,
-        "vpp_rest_v": average(time, waves["vpp"], release - window, release),
+        "vpp_rest_v": average(time, waves["vpp"], rest_end - window, rest_end),
         "tap_pd_max_v": waves["tap"][asleep].max(),
     }
 
@@ -290,8 +316,9 @@ def clkbuf(time, waves, vdd, off_level=0.1):
 
 BENCHES = {
     "wake": (wake, ["pd", "gate", "vpp", "ready"]),
+    "wake_late_clock": (wake_late_clock, ["pd", "rst_n", "clk", "gate", "vpp", "ready"]),
     "hold": (hold, ["pd", "ready", "vpp_ok", "vpp", "i(vdd)", "i(vddseq)"]),
-    "powerdown": (powerdown, ["pd", "ready", "vpp", "tap", "i(vdd)", "i(vddseq)"]),
+    "powerdown": (powerdown, ["pd", "clk", "ready", "vpp", "tap", "i(vdd)", "i(vddseq)"]),
     "vref_high": (vref_high, ["pd", "timeout", "vpp", "gate"]),
     "rewake": (rewake, ["pd", "gate", "vpp", "ready", "timeout", "vpp_ok", "gate_en"]),
     "clkbuf": (clkbuf, ["clk", "vpp_ok", "ph1h", "ph2h"]),

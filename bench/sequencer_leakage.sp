@@ -1,24 +1,32 @@
-* Huarail sequencer on the kit's cells at rest in OFF, supply current of each cell
-.include $ROOT/spice/sequencer_io.spice
+* Huarail sequencer logic on the kit's cells, powered and at rest in ON, supply current of each cell
 .include $ROOT/build/netlist/huarail_sequencer_probe.spice
 
-* PD is high from power-up and the clock is stopped, as in power-down at rest. Only the last
-* 2 us are kept, because every vector of the netlist is written.
-.param vdd=1.2 trest=20u
-vddseq vddseq 0 pwl(0 0 200n {vdd})
+* The logic runs from its own supply, as the header gives it while awake, with its vpp_ok input
+* buffer. It wakes to ON on the bench's vpp_ok, and the clock then stops low, as the always-on clock
+* gate stops it there. Only the last 2 us are kept, because every vector of the netlist is written.
+.param vdd=1.2 tclk=50n nclk=70 trest=20u
+.param tstop={nclk*tclk+trest}
+vddsw vddsw 0 pwl(0 0 200n {vdd})
 vddx vddx 0 pwl(0 0 200n {vdd})
-vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
-vpd pd_src 0 pwl(0 0 200n {vdd})
-xpd pd pd_src vddx 0 sg13g2_buf_1
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk} {nclk})
+vrst rst_src 0 pwl(0 0 340n 0 341n {vdd})
+vok ok_src 0 pwl(0 0 1.3u 0 1.32u {vdd})
+xclk clk clk_src vddx 0 sg13g2_buf_4
 xrst rst_n rst_src vddx 0 sg13g2_buf_1
-xseq 0 rst_n pd 0 bias_en div_en pump_en boost assist gate_en ready timeout vddseq 0 sequencer_io
+xpd pd 0 vddx 0 sg13g2_buf_1
+xok vpp_ok ok_src vddx 0 sg13g2_buf_1
+xbuf_ok vpp_ok_sw vpp_ok vddsw 0 sg13g2_buf_1
+xlogic clk rst_n pd vpp_ok_sw bias_en_n div_en_n pump_en_n boost_n assist_n gate_en_n ready_n timeout_n
++ idle clock_stop vddsw 0 huarail_sequencer
 
-.tran 10n {trest} {trest-2u} 20n uic
+.tran 10n {tstop} {tstop-2u} 20n uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata leakage.txt all
+rusage cputime
+rusage tranpoints
 .endc
 .end

@@ -54,6 +54,8 @@ The sequencer runs on CLK and steps through OFF, SETTLE, RAMP, CONNECT and ON, a
 
 PD high in any waking state goes to DRAIN. If ON is not reached 256 cycles (12.8 us) after PD falls, TIMEOUT is set and the macro powers itself down through DRAIN. TIMEOUT stays set until PD rises, so a new attempt needs PD to rise and fall again. RST_N low gives OFF at once.
 
+The sequencer's logic runs on a switched rail (VDDSW) behind an hv PMOS header from VDDSEQ. A few kit cells on VDDSEQ stay powered: a reset-dominant sleep latch that drives the header, the one latch clock gate of the sequencer, a power-good pair clocked behind it, and NOR2 isolation gates that hold the outputs at their OFF values while power good is low. When the logic rests in OFF with PD high in both synchroniser stages and TIMEOUT clear, it raises idle on the same edge that stops its clock, and the latch turns the header off. PD or RST_N falling clears the latch at once. The clock gate then passes CLK, power good rises on the second edge, and the logic leaves reset with its own PD synchroniser, so a wake from sleep takes two cycles (0.1 us) more than one from a powered OFF. RST_N low keeps the logic powered and in reset.
+
 Pins
 ----
 
@@ -71,7 +73,7 @@ Pins
    * - VDDSEQ
      - supply
      - as VDD
-     - supply of the sequencer and its output cells, separate so that its current can be measured apart
+     - supply of the sequencer: its always-on cells and output gates directly, its logic through the header. It is separate so that its current can be measured apart.
    * - CLK
      - input
      - VDD

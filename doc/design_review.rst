@@ -242,11 +242,17 @@ The landed work of the sequencer at transistor level, the re-wake, the corner cr
      - Each lever was judged against converged references, the six nominal hold runs at reltol 1e-5 on the gated circuit (design notes, Converged references). xtrtol 20 cut the CPU time of the six runs by 1.15 to 1.24 times against the configured xtrtol 7 but read the hold current 3.54% low at slow_cold with 1 uA; xtrtol 35 cut it by 1.23 to 1.49 times and read VPP's peak 15.6 mV low at fast_hot with 100 nA and the current up to 4.78% low. Neither is kept. A hold run that starts in ON from a charged rail did not start in the hold state (doc/attempts), and is not kept. The quiet-hold gate is built (design notes, Quiet hold). The configured settings stay.
      - The references and the trial runs of the design notes (Converged references), and the CPU sum of the clean-clone CI in the design notes (Run time). The two-core time is not met and stays in ``signoff/pending`` (ci_two_cores).
      - partly
+   * - RV17
+     - The whole-circuit simulation never reset the co-simulated logic when RST_N was low from power-up and no CLK edge came before its release, because ngspice hands the RTL its inputs at time 0 without an event. A wake at typical with RST_N released at 300 ns, PD at 1 us and CLK started at 3 us never began.
+     - medium
+     - The whole-circuit decks co-simulate the sequencer through a bench-side wrapper (``tb/sequencer_cosim.sv``) that shows RST_N high for the first picosecond, so a reset held from power-up reaches the flops as an edge, as the netlist's level-sensitive resets act. The product's RTL keeps its style. The reset test has the same case, RST_N at 0 from time 0 with no CLK edge, run through the wrapper.
+     - ``wake_late_clock`` at typical (RV17_RUN), and the reset test's case 7 (*reset*).
+     - yes
 
 Review of revision B
 --------------------
 
-Revision B of the plan (quiet hold, a sleep switch for the sequencer, capacitive division in hold) was read with only the specification and the plan at hand, and its cases were worked by hand from the plan's figures and the kit's model cards and cell libraries; nothing was simulated for it. Capacitive division is out of this revision and stays later work under the conditions that RB1 and RB2 set. RB3 and RB4 belong to the sleep switch, which is not built yet.
+Revision B of the plan (quiet hold, a sleep switch for the sequencer, capacitive division in hold) was read with only the specification and the plan at hand, and its cases were worked by hand from the plan's figures and the kit's model cards and cell libraries; nothing was simulated for it. Capacitive division is out of this revision and stays later work under the conditions that RB1 and RB2 set. RB3 and RB4 belong to the sleep switch, which is now built.
 
 .. list-table::
    :header-rows: 1

@@ -7,14 +7,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import cell_leakage  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-FLOP = "v.xseq.xlogic.vprobe_sg13g2_dfrbpq_1__state_4__dff_pn0#branch"
-GATE = "v.xseq.xlogic.vprobe_sg13g2_nor2_1__137#branch"
+FLOP = "v.xlogic.vprobe_sg13g2_dfrbpq_1__state_4__dff_pn0#branch"
+GATE = "v.xlogic.vprobe_sg13g2_nor2_1__137#branch"
 
 
-def write(folder, flop, gate, supply):
+def write(folder, flop, gate, supply, ready_n=0.0, clock_stop=1.32):
     path = folder / "leakage.txt"
-    rows = [f" {t:.4e} {t:.4e} {flop:.4e} {gate:.4e} {supply:.4e}" for t in (1e-6, 1.5e-6, 2e-6)]
-    path.write_text(f" time time {FLOP} {GATE} vddseq#branch\n" + "\n".join(rows) + "\n")
+    rows = [f" {t:.4e} {t:.4e} 1.32 {ready_n} {clock_stop} {flop:.4e} {gate:.4e} {supply:.4e}"
+            for t in (1e-6, 1.5e-6, 2e-6)]
+    path.write_text(f" time time vddsw ready_n clock_stop {FLOP} {GATE} vddsw#branch\n" + "\n".join(rows) + "\n")
     return path
 
 
@@ -32,6 +33,12 @@ def test_known_currents_in_both_orders(tmp_path, flop, gate):
     assert cell_leakage.table(cells).splitlines()[2].startswith("| state_4__dff_pn0 |" if flop > gate else "| 137 |")
 
 
+@pytest.mark.parametrize("ready_n, clock_stop", [(1.32, 1.32), (0.0, 0.0)])
+def test_state_other_than_on_fails(tmp_path, ready_n, clock_stop):
+    with pytest.raises(MeasureError, match="not resting in ON"):
+        cell_leakage.cell_currents(write(tmp_path, 20e-9, 3e-9, -30e-9, ready_n, clock_stop))
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no waveform file"):
         cell_leakage.cell_currents(tmp_path / "leakage.txt")
@@ -39,7 +46,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_no_probe_fails(tmp_path):
     path = tmp_path / "leakage.txt"
-    path.write_text(" time vddseq#branch\n 0 -1e-9\n 1e-6 -1e-9\n")
+    path.write_text(" time vddsw#branch\n 0 -1e-9\n 1e-6 -1e-9\n")
     with pytest.raises(MeasureError, match="no cell supply probe"):
         cell_leakage.cell_currents(path)
 

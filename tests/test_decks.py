@@ -1,11 +1,16 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import decks  # noqa: E402
+import limited_run  # noqa: E402
+import measure  # noqa: E402
 
 
 # COMPOSE
@@ -98,3 +103,69 @@ def test_limited_init_needs_the_build(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "LIMITED_PSP103", ROOT / "build/psp103/no_such.osdi")
     with pytest.raises(decks.RunError):
         decks.limited_init(signoff_init(tmp_path, [f"osdi {KIT}/psp103.osdi"]))
+
+
+# LIMITED RUNS
+
+VDD = 1.2
+
+
+def powerdown_file(folder, stop=300e-6):
+    """PD high from power-up, released at 210 us, READY at 214 us, PD high again at 220 us.
+
+    The clock starts at 209.5 us, and the macro draws its wake current from 210.1 us, as the sequencer
+    answers after its synchroniser.
+    """
+    time = np.linspace(0, stop, 30001)
+    pd = np.interp(time, [0, 0.2e-6, 210e-6, 210.01e-6, 220e-6, 220.01e-6], [0, VDD, VDD, 0, 0, VDD])
+    ready = np.interp(time, [0, 214e-6, 214.01e-6, 220.2e-6, 220.21e-6], [0, 0, VDD, VDD, 0])
+    supply = np.select([time < 110e-6, time < 210.1e-6, time < 224e-6], [30e-9, 25e-9, 5e-6], 40e-9)
+    sequencer = np.select([time < 210.1e-6, time < 224e-6], [1500e-9, 1e-6], 90e-9)
+    clk = np.where((time >= 209.5e-6) & (time < 221.6e-6) & ((time - 209.5e-6) % 50e-9 < 25e-9), VDD, 0.0)
+    columns = {"pd": pd, "clk": clk, "ready": ready, "vpp": np.where(time < 210e-6, 0.8, 2.4), "tap": np.zeros_like(time),
+               "i(vdd)": -supply, "i(vddseq)": -sequencer}
+    rows = np.column_stack([time, *columns.values()])
+    path = Path(folder) / "powerdown.txt"
+    path.write_text("time " + " ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows))
+    return path
+
+
+def test_every_limited_bench_has_a_deck_and_a_measurement():
+    for bench in limited_run.BENCHES:
+        assert (ROOT / f"bench/{bench}.sp").is_file()
+        assert bench in measure.BENCHES
+
+
+def test_limited_powerdown_figures_take_the_windows(tmp_path):
+    powerdown_file(tmp_path)
+    figures = limited_run.figures("powerdown", tmp_path, VDD, settle=4e-6, window=100e-6)
+    assert figures["ivdd_rest_na"] == pytest.approx(25, rel=1e-3)
+    assert figures["ivdd_settle_na"] == pytest.approx(5, rel=1e-2)
+    assert figures["iseq_rest_na"] == pytest.approx(1500, rel=1e-3)
+    assert figures["iseq_after_wake_na"] == pytest.approx(90, rel=1e-3)
+    assert figures["iseq_pd_na"] == pytest.approx(1500, rel=1e-3)
+    assert figures["simulated_us"] == pytest.approx(300)
+
+
+def test_limited_powerdown_with_too_long_windows_fails(tmp_path):
+    powerdown_file(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        limited_run.figures("powerdown", tmp_path, VDD, settle=4e-6, window=110e-6)
+
+
+def test_limited_run_without_waveforms_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        limited_run.figures("wake_late_clock", tmp_path, VDD)
+
+
+def test_limited_run_with_garbled_waveforms_fails(tmp_path):
+    powerdown_file(tmp_path).write_text("time pd clk ready vpp tap i(vdd) i(vddseq)\n0 0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 x 0\n")
+    with pytest.raises(measure.MeasureError):
+        limited_run.figures("powerdown", tmp_path, VDD)
+
+
+def test_limited_run_outside_signoff_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "bench/limited_run.py"), "powerdown"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 1 and "not set: SIGNOFF_HEADER" in result.stderr

@@ -67,6 +67,65 @@ def test_wake_without_gate_fails():
         measure.wake(time, waves, VDD)
 
 
+# WAKE WITH A LATE CLOCK
+
+def late_clock_waves(reset=0.3e-6, release=1e-6, clock=3e-6, gate_at=6e-6, final=2.5):
+    time = np.linspace(0, 16e-6, 16001)
+    rst_n = step(time, reset, 0, VDD)
+    pd = step(time, 0.2e-6, 0, VDD) - step(time, release, 0, VDD)
+    phase = (time - clock) % 50e-9
+    clk = np.where((time >= clock) & (phase < 25e-9), VDD, 0.0)
+    gate = final * np.clip((time - gate_at) / 1e-6, 0, 1)
+    ready = step(time, gate_at + 2e-6, 0, VDD)
+    vpp = np.where(time > gate_at - 1e-6, 2.7, 0.4)
+    return time, {"pd": pd, "rst_n": rst_n, "clk": clk, "gate": gate, "vpp": vpp, "ready": ready}
+
+
+def test_wake_late_clock_known_answer():
+    figures = measure.wake_late_clock(*late_clock_waves(), VDD)
+    assert figures["wake_time_us"] == pytest.approx(3.9, abs=0.01)
+    assert figures["ready_time_us"] == pytest.approx(5.0, abs=0.01)
+    assert figures["clock_delay_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["gate_final_v"] == pytest.approx(2.5)
+    assert figures["vpp_peak_v"] == pytest.approx(2.7)
+
+
+def test_wake_late_clock_counts_from_the_clock_not_the_release():
+    early = measure.wake_late_clock(*late_clock_waves(clock=2e-6), VDD)
+    late = measure.wake_late_clock(*late_clock_waves(clock=4e-6), VDD)
+    assert early["wake_time_us"] - late["wake_time_us"] == pytest.approx(2.0, abs=0.01)
+    assert late["clock_delay_us"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("timing", [{"clock": 0.8e-6}, {"reset": 3.5e-6}])
+def test_wake_late_clock_needs_the_clock_last(timing):
+    with pytest.raises(measure.MeasureError):
+        measure.wake_late_clock(*late_clock_waves(**timing), VDD)
+
+
+def test_wake_late_clock_without_clock_fails():
+    time, waves = late_clock_waves()
+    waves["clk"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_late_clock(time, waves, VDD)
+
+
+def test_wake_late_clock_command(tmp_path, capsys):
+    time, waves = late_clock_waves()
+    path = write(tmp_path / "wake_late_clock.txt", time, waves)
+    assert measure.main(["wake_late_clock", "--file", str(path), "--vdd", "1.2"]) == 0
+    assert "wake_time_us = 3.8995\n" in capsys.readouterr().out
+    del waves["rst_n"]
+    path = write(tmp_path / "wake_late_clock.txt", time, waves)
+    assert measure.main(["wake_late_clock", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
+def test_wake_late_clock_garbled_file_fails(tmp_path):
+    path = tmp_path / "wake_late_clock.txt"
+    path.write_text("time pd rst_n clk gate vpp ready\n0 0 0 0 0 0 0\n1e-9 0 0 0 nan? 0 0\n")
+    assert measure.main(["wake_late_clock", "--file", str(path), "--vdd", "1.2"]) == 1
+
+
 # HOLD
 
 def hold_waves(burst_starts, current_before, current_after, change_at):
@@ -113,25 +172,31 @@ WINDOW = 2e-6
 SETTLE = 4e-6
 
 
-def powerdown_waves(rest_first, rest_last, after, release=10e-6, ready_at=14e-6, down=20e-6):
+def powerdown_waves(rest_first, rest_last, after, release=10e-6, ready_at=14e-6, down=20e-6, clock=None):
     """PD high from power-up, a release with a wake, PD high again to 30 us.
 
-    The macro answers the release 0.1 us late, as the sequencer does after its synchroniser.
+    The macro answers the release 0.1 us late, as the sequencer does after its synchroniser. The clock
+    runs from clock (default: the release) to 32 cycles after PD rises, and the sequencer draws 1 uA
+    10 ns after its first edge.
     """
+    clock = release if clock is None else clock
     time = np.linspace(0, 30e-6, 30001)
     pd = step(time, 0.1e-6, 0, VDD) - step(time, release, 0, VDD) + step(time, down, 0, VDD)
+    running = (time >= clock) & (time < down + 1.6e-6)
+    clk = np.where(running & ((time - clock) % 50e-9 < 25e-9), VDD, 0.0)
     awake = release + 0.1e-6
     supply = np.select(
         [time < 6e-6, time < 8e-6, time < awake, time < down, time < down + SETTLE],
         [80e-9, rest_first, rest_last, 5e-6, 300e-9],
         after,
     )
-    sequencer = np.select([time < awake, time < down], [3e-9, 1e-6], 5e-9)
+    sequencer = np.select([time < clock + 10e-9, time < down], [3e-9, 1e-6], 5e-9)
     vpp = np.select([time < awake, time < down], [0.85, 2.5], 2.45)
     tap = np.select([time < awake, time < down], [0.0, 0.7], 0.0)
     tap[(time > down) & (time < down + 0.3e-6)] = 0.62
     ready = step(time, ready_at, 0, VDD) - step(time, down + 0.2e-6, 0, VDD)
-    return time, {"pd": pd, "ready": ready, "vpp": vpp, "tap": tap, "i(vdd)": -supply, "i(vddseq)": -sequencer}
+    return time, {"pd": pd, "clk": clk, "ready": ready, "vpp": vpp, "tap": tap, "i(vdd)": -supply,
+                  "i(vddseq)": -sequencer}
 
 
 def test_powerdown_known_answer():
@@ -141,6 +206,8 @@ def test_powerdown_known_answer():
     assert figures["ivdd_settle_na"] == pytest.approx(5, rel=1e-2)
     assert figures["ivdd_after_wake_na"] == pytest.approx(40, rel=1e-3)
     assert figures["iseq_pd_na"] == pytest.approx(5, rel=1e-3)
+    assert figures["iseq_rest_na"] == pytest.approx(3, rel=1e-3)
+    assert figures["iseq_after_wake_na"] == pytest.approx(5, rel=1e-3)
     assert figures["vpp_rest_v"] == pytest.approx(0.85)
     assert figures["tap_pd_max_v"] == pytest.approx(0.62)
 
@@ -168,6 +235,19 @@ def test_powerdown_needs_a_finished_wake():
         measure.powerdown(time, waves, VDD, SETTLE, WINDOW)
     with pytest.raises(measure.MeasureError):
         measure.powerdown(*powerdown_waves(25e-9, 25e-9, 25e-9, ready_at=22e-6, down=20e-6), VDD, SETTLE, WINDOW)
+
+
+def test_powerdown_rest_ends_at_the_first_clock_edge():
+    early = measure.powerdown(*powerdown_waves(25e-9, 25e-9, 40e-9, clock=9.5e-6), VDD, SETTLE, WINDOW)
+    assert early["iseq_rest_na"] == pytest.approx(3, rel=1e-3)
+    assert early["ivdd_rest_na"] == pytest.approx(25, rel=1e-3)
+
+
+def test_powerdown_without_clock_fails():
+    time, waves = powerdown_waves(25e-9, 25e-9, 25e-9)
+    waves["clk"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(time, waves, VDD, SETTLE, WINDOW)
 
 
 def test_powerdown_needs_rest_before_the_release():

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=SLEEP dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=VDDSW dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDDSEQ dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {SLEEP} -55 -6 0 0 0.2 0.2 {}
+T {VDDSW} 55 -6 0 1 0.2 0.2 {}
+T {VDDSEQ} -20 -35 0 0 0.2 0.2 {}
+T {VSS} -10 22 0 0 0.2 0.2 {}
+T {@symname} -25 -15 0 0 0.25 0.25 {}
+T {@name} 65 -55 0 0 0.2 0.2 {}
