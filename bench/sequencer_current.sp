@@ -59,7 +59,7 @@ let sleep = v(xseq.sleep)
 set wr_singlescale
 set wr_vecnames
 wrdata sequencer_current.txt clk pd ready timeout vddsw sleep i(vddseq)
-rusage cputime
+rusage time
 rusage tranpoints
 .endc
 .end

@@ -26,7 +26,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata leakage.txt all
-rusage cputime
+rusage time
 rusage tranpoints
 .endc
 .end

@@ -158,6 +158,12 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C)
 - G: the whole ``signoff run signoff/huarail.toml`` of the clean-clone CI run of commit a9ac98d, with the quiet-hold gate in the clock buffer. It replaces run A for every figure of ``huarail.toml`` in the table below except the wake's. All 36 hold runs ran through; the wake at fast_hot stopped in the kit's PSP103 (design notes, Solver stops), and the wake bench now runs on the limited build.
 - H: the six nominal hold runs at reltol 1e-5 on the gated circuit, the converged references, with the configured runs and the truncation trials beside them (design notes, Converged references).
 - I: ``signoff sim signoff/huarail.toml wake`` at the three corners on commit 3ab5874, where the wake bench runs on the limited PSP103, each run alone.
+- M: ``signoff sim signoff/huarail.toml`` of the benches that the sleep switch changed or added, each run alone on the working tree that became commit 01ea5a3 (its header at 40 um and 15 pF): ``wake`` at the three corners, ``wake_late_clock`` at typical, ``powerdown`` at fast_hot, and ``sequencer_current`` at slow_cold and fast_hot.
+- K: ``make sequencer-timeout``'s run (``sequencer_current`` at typical with ``timeout_wake=1``), outside CI, on the same tree.
+
+The clean-clone CI run of commit 01ea5a3 (run J) was still running when this table was written, so every figure that the sleep switch does not change keeps the run that made it before. The hold runs now wake from sleep, two cycles later, and their figures are those of run G until run J is read in.
+
+The wake time at fast_hot reads 2.42 us against 2.85 us before the sleep switch, though READY comes two cycles later as at the other corners. GATE's final value is read at the end of the run, which at fast_hot now falls inside a hold burst, so 90% of it lies just under the level that the charge share at CONNECT gives GATE, and the figure reads that step instead of the recovery after it.
 
 The hold and wake figures come from PSP103 rebuilt by make from the kit's source with voltage limiting, because with the kit's build a wild Newton iterate ends some of those runs in a NaN (design notes, Solver stops). The limiting changes only the solver's iterates. Before the quiet-hold gate, on the six nominal hold runs, the two builds gave READY within 10 ps, VPP's extremes within 0.14 mV and the hold current within 0.01% (runs A and C), except at fast_hot with 100 nA, where a flip of the clock buffer's gating latch in the limited build's solution added one pump pulse and 1.0% to the hold current; with the gate that latch is driven, not kept, between bursts (review RV15). On the wake at typical and slow_cold the two builds give the wake time and READY within 0.5 ns and VPP's peak within 0.2 mV (runs G and I). Every other figure comes from the kit's PSP103.
 
@@ -174,32 +180,39 @@ The hold and wake figures come from PSP103 rebuilt by make from the kit's source
      - Run
    * - Wake time, PD release to GATE at 90% (us)
      - at most 10 (stretch 5)
-     - 2.92
-     - 4.02
-     - 2.85
+     - 3.02
+     - 4.12
+     - 2.42
      - schematic
-     - I
+     - M
    * - GATE at the end of the wake run (V)
      - 2.3 to 2.7
-     - 2.425
-     - 2.427
-     - 2.523
+     - 2.417
+     - 2.429
+     - 2.492
      - schematic
-     - I
+     - M
    * - READY after PD release (us)
      - at most 10 (stretch 5)
-     - 4.85
-     - 6.60
-     - 4.00
+     - 4.95
+     - 6.70
+     - 4.10
      - schematic
-     - I
+     - M
    * - Highest VPP of the wake run (V)
      - at most 3.0
-     - 2.665
-     - 2.600
-     - 2.698
+     - 2.666
+     - 2.601
+     - 2.699
      - schematic
-     - I
+     - M
+   * - Wake with RST_N and PD released before CLK starts, first CLK edge to GATE at 90% (us)
+     - at most 10
+     - 3.02
+     -
+     -
+     - schematic
+     - M
    * - Lowest VPP in hold, 100 nA / 1 uA (V)
      - at least 2.3
      - 2.427 / 2.415
@@ -235,41 +248,48 @@ The hold and wake figures come from PSP103 rebuilt by make from the kit's source
      - 6.74
      - schematic
      - G
-   * - Power-down current of the analog blocks (nA)
+   * - Power-down current of the analog blocks, the larger of at rest and after a wake (nA)
      - at most 200
-     - 
-     - 
-     - 28.9
+     -
+     -
+     - 36.2
      - schematic
-     - G
-   * - Sequencer's nine kit buffers in the power-down run (nA)
+     - M
+   * - Sequencer current in power-down, sleeping, at rest and after a wake (nA)
      - printed
-     - 
-     - 
-     - 63.3
+     -
+     -
+     - 99.9, 100.6
      - schematic
-     - G
-   * - Sleep current of the macro, analog blocks and sequencer (nA)
+     - M
+   * - Sleep current of the macro at rest, CLK stopped, analog blocks and sequencer (nA)
      - printed
-     - 
-     - 
-     - 1533
+     -
+     -
+     - 127.4
      - schematic
-     - G, E
-   * - Sequencer leakage at rest, synthesised netlist and its kit buffers: whole, largest cell (nA)
-     - printed
-     - 
-     - 
-     - 1504, 20.9
+     - M
+   * - Sequencer in sleep, CLK stopped, and with CLK running (nA)
+     - at most 120, and 400 as a goal
+     -
+     - 0.17, 213
+     - 99.8, 385
      - schematic
-     - E
-   * - Sequencer current from VDDSEQ through a wake, and in ON with its clock gated (uA)
-     - printed
-     - 24.9, 0.273
-     - 
-     - 
+     - M
+   * - VDDSW droop at a clock edge in a wake (% of VDD), rise after PD falls (ns)
+     - droop at most 10
+     -
+     - 3.2, 0
+     - 6.3, 20.4
      - schematic
-     - E
+     - M
+   * - Sequencer on the kit's cells, READY after a wake from sleep on the bench's vpp_ok (us)
+     - 2.87 to 2.96
+     -
+     - 2.915
+     - 2.913
+     - schematic
+     - M
    * - Hold current of the macro, sequencer in ON included, 100 nA on VPP (uA)
      - printed
      - 2.15
@@ -411,7 +431,7 @@ The hold and wake figures come from PSP103 rebuilt by make from the kit's source
      - flow
      - G
 
-The macro's own figures add the sequencer to the analog blocks. Its sleep current at fast_hot is the analog blocks' power-down current from the power-down run plus the synthesised sequencer's leakage at rest from its own bench, and the sequencer's part dominates it. The nine kit buffers of the sequencer read the same in both runs (63.3 nA). The design notes (Sequencer on the kit's cells) give a sleep switch that would cut the sequencer's part to about 90 nA. The macro's hold current at typical with 100 nA on VPP is the hold run's VDD current (run G) plus the sequencer's current in ON with its clock gated (run E). The sequencer draws its wake current only for the few microseconds of a wake.
+The macro's own figures add the sequencer to the analog blocks. In power-down the sequencer sleeps: its logic is behind the header, and only the always-on cells and the header's off current remain. The macro's sleep current is the power-down run's VDD current plus its VDDSEQ current, both at rest with CLK stopped (power-down bench, run M), 127.4 nA at fast_hot. At typical and slow_cold the power-down bench was started on commit 01ea5a3 beside the CI run and was stopped by signoff's 30 minute time-out on the loaded machine, so the macro's sleep current there is not measured yet; the sequencer's part is 0.17 nA at slow_cold (run M). With CLK running in sleep the always-on clock gate's latch still switches, which the sequencer current bench gives. The macro's hold current at typical with 100 nA on VPP is the hold run's VDD current (run G) plus the sequencer's current in ON with its clock gated (run E), both from before the sleep switch. The sequencer draws its wake current only for the few microseconds of a wake.
 
 The hold figures carry a numerical uncertainty. Against the converged references of run H, the configured settings read VPP's extremes within 7.7 mV, the hold current 0.79 to 1.91% low and READY within one clock cycle (50 ns) on the six nominal hold runs. The hold current is therefore known to within about 2% (the true value lies above the figure), VPP's extremes to within about 8 mV, and READY to one clock cycle. The flip of the clock buffer's gating latch that the limited PSP103's solution made between bursts before the gate (review RV15) cannot occur with the gate shut, and the fast_hot run with 100 nA of run H shows no pump pulse while the pump is gated.
 
@@ -423,7 +443,7 @@ Every open item stands in ``signoff/pending``, and the failures met on the way a
 - **Dead reference.** With VREF held at VDD the pump runs unregulated until TIMEOUT. VPP peaks at 3.72 V and stays above the 3.3 V rating of the hv devices for 28.6 us at fast_hot, while GATE stays at 0 V (review RV5).
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
 - **Stretch goals.** The hold current meets its 2 uA goal with the quiet-hold gate (1.88 uA, run G). READY comes 6.60 us after release at slow_cold against the 5 us goal. READY cannot come before the 32 cycles of CONNECT, 5.65 us after release at slow_cold, so no change to the pump reaches that goal (review RV11). The wake time meets its 5 us goal at every corner.
-- **Sequencer leakage.** The synthesised sequencer leaks 1504 nA at rest at fast_hot, against 28.9 nA for the analog blocks. A sleep switch for its logic is described in the design notes (Sequencer on the kit's cells) and is not built. The power-down bench still runs the sequencer's RTL, because with the synthesised netlist it takes about 45 CPU minutes and would end CI at about 105 minutes (``signoff/pending``).
+- **Sleep after TIMEOUT on the cells.** The wake that ends in TIMEOUT takes 256 cycles, about 50 CPU minutes on the synthesised netlist, so the case of sleep entered after TIMEOUT clears runs outside CI (``make sequencer-timeout``, run K). In CI the cocotb bench checks it on the RTL.
 - **CI time.** The whole CI run took 416 CPU minutes in the clean-clone CI run of commit a9ac98d (72.1 minutes on eight cores), so a two-core machine would need about 208 minutes against the 100 minute aim. The looser truncation tolerances read the hold figures beyond what the converged references allow, and a hold run that skips the wake did not start in the hold state (review RV16, design notes, Converged references).
 
 Plots

@@ -203,12 +203,35 @@ Sequencer and top level
 Sequencer on the kit's cells
 ----------------------------
 
-``make`` synthesises the sequencer with the stock flow's synthesis step, from the same configuration that ``flow/flow.py`` places and routes, and ``flow/spice_netlist.py`` writes the netlist as SPICE on the kit's standard cells (178 cells, 38 of them flip-flops). Each net carries 1 fF of wire per pin, close to the mean of 3.2 fF of the routed nets of this block in the flow's SPEF. The current and leakage benches run this netlist. The whole-circuit benches keep the RTL in Icarus behind the same kit cells (``spice/sequencer_io.spice``), because the netlist alone costs about 18 ms of CPU for each Newton iteration (a 0.6 us trial of the current bench at typical). The power-down bench with the netlist is still open (below), so ``sequencer_leakage`` counts the nine kit buffers, and the whole sequencer's leakage at rest comes from the leakage bench.
+``make`` synthesises the sequencer's logic with the stock flow's synthesis step, from the same configuration that ``flow/flow.py`` places and routes, and ``flow/spice_netlist.py`` writes the netlist as SPICE on the kit's standard cells (189 cells, 39 of them flip-flops). Each net carries 1 fF of wire per pin, close to the mean of 3.2 fF of the routed nets of this block in the flow's SPEF. The logic runs on a switched rail (VDDSW) behind the header cell ``seqswitch``, and a few kit cells on VDDSEQ stay powered (``spice/sequencer_cells.spice``). The current, leakage and power-down benches run this netlist. The other whole-circuit benches keep the RTL in Icarus, always-on part included, behind kit buffers (``spice/sequencer_rtl.spice``), because the netlist costs about 19 ms of CPU for each Newton iteration.
 
-- **Run time.** The power-down bench took over 30 minutes with the netlist in place of the RTL and was stopped by signoff's time-out. signoff starts the runs in the order of the rows, and the power-down rows come after the 36 hold runs, so in the final clean-clone CI run of commit 88ed60f that bench started 48 minutes in. With a 45 minute run there, CI would take about 105 minutes on eight cores.
-- **Power-down run stopped in its wake.** With the netlist, *powerdown at fast_hot* stopped with "timestep too small" at 602.6 us, 2.1 us after the release, on the diode of the hold unit's second stage (``xdut.xhold.xd2.xdpwdnw``), after 37 CPU minutes. The same bench with the RTL runs through, so this is the stop of RV8 met at another place, where the solver's path moved with the added devices. The bench has not yet been run to its end with the PSP103 built with voltage limiting, as the hold bench uses it (Solver stops). A trial with a 10 us rest in place of 600 us was ended after 52 minutes, before its end, to leave the cores to CI. The power-down bench therefore keeps the RTL, and the bench with the netlist stays in ``signoff/pending``. KLU in place of Sparse gained only 10% on a 0.6 us trial of the current bench (77 s against 85 s), because the PSP103 evaluations dominate. The current bench runs a shortened wake, 7 us in all, and only at typical.
-- **Leakage by cell.** ``bench/sequencer_leakage.sp`` holds the netlist at rest in OFF with PD high and the clock stopped, and draws each cell's VDD through its own 0 V source. At fast_hot the sequencer leaks 1504 nA, of which 1441 nA are the synthesised cells and 63 nA the nine kit buffers around them (*sequencer_leakage at fast_hot*). Each ``sg13g2_dfrbpq_1`` leaks 20.9 nA, the largest of any cell, and the 38 flip-flops and the clock gate's latch hold 56% of the cells' leakage. The largest gates are the ``sg13g2_nor2_1`` (23 cells, 71.5 nA) and ``sg13g2_a21oi_1`` (16 cells, 61.8 nA). The run folder's ``leakage.md`` lists them all.
-- **Cutting the sleep current.** In OFF with PD high every register of the sequencer holds its reset value, so nothing needs to be kept there. The logic could sit behind a thick-oxide PMOS header, as the clock buffer does, switched off once DRAIN has ended with PD high and on again when PD falls, with the reset held until the switched supply is up and the eight outputs clamped low meanwhile. What stays on is the PD input cell and the switch's control (about 26 nA at fast_hot, from the cells of the same types in the table), the nine kit buffers (63 nA) and the switch's own leakage. The clock buffer's 600 um switch leaves that whole block at 11 nA at fast_hot, and a switch for the sequencer's average wake current can be far smaller, so about 1 nA is a fair figure. The sequencer would then leak about 90 nA instead of 1504 nA, and the macro's sleep current would fall from about 1.53 uA to about 0.12 uA. The cost is one to three clock cycles for the switched supply to come up, which fit inside SETTLE, and one more state of the power-down sequence. It is not built.
+.. list-table::
+   :header-rows: 1
+
+   * - Always-on function
+     - Kit cells
+   * - Sleep latch, reset-dominant
+     - ``nand2`` (PD and RST_N), ``nor3`` (idle, pg low, sleep) and ``nor2``, cross-coupled
+   * - Clock gate
+     - ``a21oi`` (enable low in sleep, or with clock_stop while pg is high) and ``lgcp``
+   * - Power good
+     - ``nor2b`` (reset by sleep or RST_N), ``dfrbpq`` and ``dfrbp``
+   * - Logic reset
+     - ``nor2b`` (RST_N and pg)
+   * - Isolation
+     - eight ``nor2`` with pg's complement, because the logic's outputs leave it active low
+
+The header is an hv PMOS of 40 um and 0.4 um, because 20 um left 20 mV of average drop in a wake at slow_cold and 40 um leaves 8 mV. VDDSW carries 15 pF of MIM, because 7.5 pF drooped 10.1% of VDD at a clock edge at fast_hot (scratch sizing runs of ``sequencer_current``). With both, the droop is 3.2% at slow_cold and 6.3% at fast_hot, and the sequencer draws 99.8 nA in sleep at fast_hot with CLK stopped and 385 nA with CLK running (run M of the datasheet). A thin-oxide MOS capacitor would leak in ON. The isolation gates and the latch's ``nor3`` take inputs that float in sleep; each such input drives one series device with its partner off, so no crowbar current flows.
+
+- **Idle lost on the last edge (RB3).** The logic's clock stops on the edge that enters OFF with PD high in both synchroniser stages and TIMEOUT clear, so idle is registered from the next state on that edge. The planted case ``tests/faults/idle_from_present_state.patch`` registers it from the present state, and the cocotb bench then fails its rule that the logic at rest must sleep (58 failed checks).
+- **Logic left powered after a reset with the clock stopped.** The first form of the latch was set by idle and pg. In the power-down bench RST_N is released while PD is high and CLK is stopped, so pg never rose and the logic stayed powered in reset: the sequencer drew 1554 nA at rest at fast_hot against 103 nA after the wake (a scratch run of the power-down bench). While pg is low the logic is held in its reset, which is the resting OFF, so the latch now reads idle as high then (the ``nor3``). RST_N released with PD high puts the logic to sleep at once, and a PD pulse that ends before pg rises does the same.
+- **A three-cycle PD pulse during the rail's start.** pg rises on the second gated edge after PD falls, and the logic samples PD on the third. A pulse of one or two cycles ends before that, so the logic sleeps again with no wake. A pulse of three cycles is still low on the third edge and starts a wake, which goes to DRAIN and back to sleep. The cocotb bench checks both.
+- **Reset held from time 0 in co-simulation (RV17).** ngspice hands the co-simulated RTL its inputs at time 0 without an event, so a reset held low from power-up never reached an edge-triggered flop, and a wake with CLK started after PD's release never began. The whole-circuit decks now run the RTL through ``tb/sequencer_cosim.sv``, which shows RST_N high for the first picosecond. The same wake is the row ``wake_late_clock_time``.
+- **Run time of the power-down bench.** With the netlist the power-down bench took 37 CPU minutes before it stopped on the kit's PSP103 (Solver stops). It now runs on the limited PSP103, with a 1 us largest step in the stopped-clock rest, and at reltol 2e-3 only while the clock runs, because each time point of the netlist costs about 0.1 s. No figure is read while the clock runs. Against a run at the configured reltol 1e-4 with a 20 us rest at fast_hot, READY moved by 0.1 us, the analog current after the wake read 3% high and the sequencer's current 0.04 nA low, while the CPU time fell from 2751 s to 959 s. At reltol 3e-3 the wake itself went wrong, with the tap's peak at 0 V.
+- **Sleep after TIMEOUT on the cells.** The wake that ends in TIMEOUT takes 256 waking cycles before PD can clear it, and on the synthesised netlist that costs 4078 s of CPU (``make sequencer-timeout``'s configuration, run K of the datasheet). The sleep latch was set from 8 cycles after PD rose to clear TIMEOUT through the stopped-clock rest (sleep_after_timeout 1), and the sequencer then drew 2.0 nA in sleep at typical. The case runs outside CI, and the cocotb bench checks it on the RTL in CI.
+- **Wake time read on the share step at fast_hot.** With the two cycles of the wake from sleep, the end of the wake run at fast_hot falls inside a hold burst, GATE's final value reads 2.49 V, and 90% of it lies just under the 2.27 V that the charge share gives GATE. The wake time then reads the share step at 2.42 us instead of the recovery near 3.0 us (run M). The figure stays under its limits either way, but it moves by about 0.6 us for a few tens of mV of final value, as RV4 found. A final value taken as a mean over the hold would remove the jump; it is not changed here, because it moves every corner's wake figure and the model's comparison.
+- **Leakage by cell.** ``bench/sequencer_leakage.sp`` holds the logic alone, powered, at rest with PD high and the clock stopped, and draws each cell's VDD through its own 0 V source. This is the leakage that the header removes in sleep and that stays in ON and in OFF with TIMEOUT set.
+- **Sleep with CLK running.** In sleep the clock gate's latch still takes every CLK edge, about 16 fJ a cycle from the kit's Liberty. That is the cost of one clock gate on VDDSEQ in place of a CLK-and-not-sleep gate, which would switch in ON instead (RB4).
 
 Layout
 ------

@@ -246,7 +246,7 @@ The landed work of the sequencer at transistor level, the re-wake, the corner cr
      - The whole-circuit simulation never reset the co-simulated logic when RST_N was low from power-up and no CLK edge came before its release, because ngspice hands the RTL its inputs at time 0 without an event. A wake at typical with RST_N released at 300 ns, PD at 1 us and CLK started at 3 us never began.
      - medium
      - The whole-circuit decks co-simulate the sequencer through a bench-side wrapper (``tb/sequencer_cosim.sv``) that shows RST_N high for the first picosecond, so a reset held from power-up reaches the flops as an edge, as the netlist's level-sensitive resets act. The product's RTL keeps its style. The reset test has the same case, RST_N at 0 from time 0 with no CLK edge, run through the wrapper.
-     - ``wake_late_clock`` at typical (RV17_RUN), and the reset test's case 7 (*reset*).
+     - ``wake_late_clock`` at typical (run J of the datasheet), and the reset test's case 7 (*reset*).
      - yes
 
 Review of revision B
@@ -279,15 +279,15 @@ Revision B of the plan (quiet hold, a sleep switch for the sequencer, capacitive
    * - RB3
      - The sleep request is never registered: DRAIN enters OFF on the edge where the sequencer's clock gate stops, so an idle flag registered from the present state stays 0 and the sequencer keeps leaking. Leaving TIMEOUT ends the same way.
      - medium
-     - Open, with the sleep switch: idle is registered from the next state, on the edge that enters that OFF.
-     - ``sequencer_current`` is to print sleep entered after DRAIN and after TIMEOUT clears, and the cocotb bench to check both; neither exists yet.
-     - no
+     - idle is registered from the next state, on the edge that enters that OFF, and resets high, because reset leaves the same resting state. The planted case ``tests/faults/idle_from_present_state.patch`` registers it from the present state and fails the cocotb bench.
+     - The cocotb bench's cases sleep_after_drain and sleep_after_timeout (*sequencer*, run J of the datasheet); ``sequencer_current`` prints sleep entered after DRAIN (run J of the datasheet) and, outside CI, after TIMEOUT clears (``make sequencer-timeout``, run K of the datasheet).
+     - yes
    * - RB4
      - The always-on cells run in ON: a power-good pair and a CLK-and-not-sleep and2 switching every cycle would take the sequencer in ON from 0.27 to about 1.7 uA.
      - medium
-     - Open, with the sleep switch: one kit clock gate on VDDSEQ serves as the CLK-and-not-sleep gate and as the logic's own gate, and the power-good pair is clocked behind it.
-     - ``sequencer_current`` is to print the ON current and the sleep current with CLK running; neither exists yet.
-     - no
+     - One kit clock gate (``sg13g2_lgcp_1``) on VDDSEQ serves as the CLK-and-not-sleep gate and as the logic's own gate, its enable forced open while pg is low, and the power-good pair is clocked behind it. In sleep with CLK running its latch still switches.
+     - ``sequencer_current`` prints the ON current at typical and the sleep current with CLK running at fast_hot (run J of the datasheet).
+     - yes
    * - RB5
      - The 200-minute CPU budget cannot hold on the quiet-hold gate alone: even if every hold minute were a quiet 1 uA cycle the sum would be about 246 minutes, 123 on two cores.
      - medium

@@ -21,7 +21,7 @@ C {lab_pin.sym} 80 0 0 0 {name=l1 lab=SLEEP}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=VDDSEQ}
 C {lab_pin.sym} 120 0 0 1 {name=l3 lab=VDDSEQ}
 C {lab_pin.sym} 120 30 0 1 {name=l4 lab=VDDSW}
-T {W 40u: 8 mV average drop in a wake at slow_cold, 20u gave 20 mV} 40 50 0 0 0.2 0.2 {}
+T {W 40u: 8 mV average drop in a wake at slow_cold, 20u/0.45u gave 20 mV} 40 50 0 0 0.2 0.2 {}
 T {DECOUPLING} 340 -90 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CSW
 model=cap_cmim
@@ -41,8 +41,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=VDDSW}
 C {lab_pin.sym} 480 30 0 1 {name=l10 lab=VSS}
-T {70.7u square, 7.5 pF, under the 8 pF kit cell. Two give 15 pF: 7.5 pF drooped 10.1% at a clock edge at fast_hot, 5.6% at slow_cold} 340 50 0 0 0.2 0.2 {}
-T {as CSW} 440 70 0 0 0.2 0.2 {}
+T {70.7u square, 7.5 pF, under the 8 pF kit cell. Two droop 6.3% at a clock edge at fast_hot, one drooped 10.1%} 340 50 0 0 0.2 0.2 {}
+T {as CSW} 470 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CPSW
 model=cparasitic
 C=20f
