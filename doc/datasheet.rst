@@ -158,10 +158,11 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, high R and C)
 - G: the whole ``signoff run signoff/huarail.toml`` of the clean-clone CI run of commit a9ac98d, with the quiet-hold gate in the clock buffer. It replaces run A for every figure of ``huarail.toml`` in the table below except the wake's. All 36 hold runs ran through; the wake at fast_hot stopped in the kit's PSP103 (design notes, Solver stops), and the wake bench now runs on the limited build.
 - H: the six nominal hold runs at reltol 1e-5 on the gated circuit, the converged references, with the configured runs and the truncation trials beside them (design notes, Converged references).
 - I: ``signoff sim signoff/huarail.toml wake`` at the three corners on commit 3ab5874, where the wake bench runs on the limited PSP103, each run alone.
-- M: ``signoff sim signoff/huarail.toml`` of the benches that the sleep switch changed or added, each run alone on the working tree that became commit 01ea5a3 (its header at 40 um and 15 pF): ``wake`` at the three corners, ``wake_late_clock`` at typical, ``powerdown`` at fast_hot, and ``sequencer_current`` at slow_cold and fast_hot.
+- M: ``signoff sim signoff/huarail.toml`` of the benches that the sleep switch changed or added, each run alone on the working tree that became commit 01ea5a3 (its header at 40 um and 15 pF): ``wake`` at the three corners, ``wake_late_clock`` at typical, and ``sequencer_current`` at slow_cold and fast_hot.
+- J: the power-down bench at fast_hot in the clean-clone CI run of commit 01ea5a3, read from its run folder (1390 CPU s on the loaded machine, 949 CPU s alone in a run of the same deck before the commit).
 - K: ``make sequencer-timeout``'s run (``sequencer_current`` at typical with ``timeout_wake=1``), outside CI, on the same tree.
 
-The clean-clone CI run of commit 01ea5a3 (run J) was still running when this table was written, so every figure that the sleep switch does not change keeps the run that made it before. The hold runs now wake from sleep, two cycles later, and their figures are those of run G until run J is read in.
+The rest of the clean-clone CI run of commit 01ea5a3 (run J) was still running when this table was written, so every figure that the sleep switch does not change keeps the run that made it before. The hold runs now wake from sleep, two cycles later, and their figures are those of run G until run J is read in.
 
 The wake time at fast_hot reads 2.42 us against 2.85 us before the sleep switch, though READY comes two cycles later as at the other corners. GATE's final value is read at the end of the run, which at fast_hot now falls inside a hold burst, so 90% of it lies just under the level that the charge share at CONNECT gives GATE, and the figure reads that step instead of the recovery after it.
 
@@ -252,23 +253,23 @@ The hold and wake figures come from PSP103 rebuilt by make from the kit's source
      - at most 200
      -
      -
-     - 36.2
+     - 33.0
      - schematic
-     - M
+     - J
    * - Sequencer current in power-down, sleeping, at rest and after a wake (nA)
      - printed
      -
      -
-     - 99.9, 100.6
+     - 99.9, 99.3
      - schematic
-     - M
+     - J
    * - Sleep current of the macro at rest, CLK stopped, analog blocks and sequencer (nA)
      - printed
      -
      -
      - 127.4
      - schematic
-     - M
+     - J
    * - Sequencer in sleep, CLK stopped, and with CLK running (nA)
      - at most 120, and 400 as a goal
      -
@@ -431,7 +432,7 @@ The hold and wake figures come from PSP103 rebuilt by make from the kit's source
      - flow
      - G
 
-The macro's own figures add the sequencer to the analog blocks. In power-down the sequencer sleeps: its logic is behind the header, and only the always-on cells and the header's off current remain. The macro's sleep current is the power-down run's VDD current plus its VDDSEQ current, both at rest with CLK stopped (power-down bench, run M), 127.4 nA at fast_hot. At typical and slow_cold the power-down bench was started on commit 01ea5a3 beside the CI run and was stopped by signoff's 30 minute time-out on the loaded machine, so the macro's sleep current there is not measured yet; the sequencer's part is 0.17 nA at slow_cold (run M). With CLK running in sleep the always-on clock gate's latch still switches, which the sequencer current bench gives. The macro's hold current at typical with 100 nA on VPP is the hold run's VDD current (run G) plus the sequencer's current in ON with its clock gated (run E), both from before the sleep switch. The sequencer draws its wake current only for the few microseconds of a wake.
+The macro's own figures add the sequencer to the analog blocks. In power-down the sequencer sleeps: its logic is behind the header, and only the always-on cells and the header's off current remain. The macro's sleep current is the power-down run's VDD current plus its VDDSEQ current, both at rest with CLK stopped (power-down bench, run J), 127.4 nA at fast_hot. At typical and slow_cold the power-down bench was started on commit 01ea5a3 beside the CI run and was stopped by signoff's 30 minute time-out on the loaded machine, so the macro's sleep current there is not measured yet; the sequencer's part is 0.17 nA at slow_cold (run M). With CLK running in sleep the always-on clock gate's latch still switches, which the sequencer current bench gives. The macro's hold current at typical with 100 nA on VPP is the hold run's VDD current (run G) plus the sequencer's current in ON with its clock gated (run E), both from before the sleep switch. The sequencer draws its wake current only for the few microseconds of a wake.
 
 The hold figures carry a numerical uncertainty. Against the converged references of run H, the configured settings read VPP's extremes within 7.7 mV, the hold current 0.79 to 1.91% low and READY within one clock cycle (50 ns) on the six nominal hold runs. The hold current is therefore known to within about 2% (the true value lies above the figure), VPP's extremes to within about 8 mV, and READY to one clock cycle. The flip of the clock buffer's gating latch that the limited PSP103's solution made between bursts before the gate (review RV15) cannot occur with the gate shut, and the fast_hot run with 100 nA of run H shows no pump pulse while the pump is gated.
 

@@ -16,7 +16,7 @@ Huarail is a hard macro on IHP SG13G2 that pumps a 2.5 V rail (VPP) from the 1.2
 
 ## Results
 
-The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. The wake, power-down and sleep figures come from `signoff sim` runs of the benches that the sleep switch changed, on the tree of commit 01ea5a3 (run M). They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit a9ac98d (run G of the datasheet), the wake's from `signoff sim` runs of the wake bench on commit 3ab5874 (run I), and the sequencer's, the re-wake's and the shifter's from `signoff sim` runs of those benches on commit cd33704 (run E for `huarail.toml`, run F for the extracted shifter in `core.toml`). The wake and hold runs use PSP103 rebuilt with voltage limiting by `make psp103`, because the kit's build ends some of them in a NaN; every other bench uses the kit's models. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below are a summary of the results table in `doc/datasheet.rst`, which gives every figure with its source and limit. The wake, power-down and sleep figures come from `signoff sim` runs of the benches that the sleep switch changed, on the tree of commit 01ea5a3 (run M), and the power-down figures from that commit's clean-clone CI run (run J). They come from the whole `signoff run signoff/huarail.toml` of a clean-clone CI run of commit a9ac98d (run G of the datasheet), the wake's from `signoff sim` runs of the wake bench on commit 3ab5874 (run I), and the sequencer's, the re-wake's and the shifter's from `signoff sim` runs of those benches on commit cd33704 (run E for `huarail.toml`, run F for the extracted shifter in `core.toml`). The wake and hold runs use PSP103 rebuilt with voltage limiting by `make psp103`, because the kit's build ends some of them in a NaN; every other bench uses the kit's models. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -27,9 +27,9 @@ The figures below are a summary of the results table in `doc/datasheet.rst`, whi
 | VPP in hold under mismatch, 1 uA, mean less and plus 3 sigma of 10 runs (V) | 2.3 to 2.7 | 2.390, 2.562 | 2.391, 2.531 | 2.385, 2.608 | G |
 | Hold current from VDD, 100 nA on VPP (uA) | at most 4 (stretch 2) | 1.88 | | | G |
 | Clock buffer current in hold with the pump gated (uA) | at most 0.1 (0.6 at fast_hot) | 0.067 | 0.035 | 0.548 | G |
-| Power-down current of the analog blocks (nA) | at most 200 | | | 36.2 | M |
+| Power-down current of the analog blocks (nA) | at most 200 | | | 33.0 | J |
 | Sequencer in sleep, CLK stopped (nA) | at most 120 | | 0.17 | 99.8 | M |
-| Sleep current of the macro at rest, analog blocks and sequencer (nA) | printed | | | 127.4 | M |
+| Sleep current of the macro at rest, analog blocks and sequencer (nA) | printed | | | 127.4 | J |
 | Hold current of the macro, sequencer in ON included, 100 nA on VPP (uA) | printed | 2.15 | | | G, E |
 | Re-wake after PD at the RAMP peak, 100 nA: READY after the second release (us) | at most 10 | | | 2.83 | E |
 | Shifter delay, VDD 1.08 V, VPP 2.7 V, every edge of ten cycles, extracted (ns) | at most 5 | | 1.13 | | F |
