@@ -54,7 +54,7 @@ The sequencer runs on CLK and steps through OFF, SETTLE, RAMP, CONNECT and ON, a
 
 PD high in any waking state goes to DRAIN. If ON is not reached 256 cycles (12.8 us) after PD falls, TIMEOUT is set and the macro powers itself down through DRAIN. TIMEOUT stays set until PD rises, so a new attempt needs PD to rise and fall again. RST_N low gives OFF at once.
 
-The sequencer's logic runs on a switched rail (VDDSW) behind an hv PMOS header from VDDSEQ. A few kit cells on VDDSEQ stay powered: a reset-dominant sleep latch that drives the header, the one latch clock gate of the sequencer, a power-good pair clocked behind it, and NOR2 isolation gates that hold the outputs at their OFF values while power good is low. When the logic rests in OFF with PD high in both synchroniser stages and TIMEOUT clear, it raises idle on the same edge that stops its clock, and the latch turns the header off. PD or RST_N falling clears the latch at once. The clock gate then passes CLK, power good rises on the second edge, and the logic leaves reset with its own PD synchroniser, so a wake from sleep takes two cycles (0.1 us) more than one from a powered OFF. RST_N low keeps the logic powered and in reset.
+The sequencer's logic runs on a switched rail (VDDSW) behind an hv PMOS header from VDDSEQ. A few kit cells on VDDSEQ stay powered: a reset-dominant sleep latch that drives the header, the one latch clock gate of the sequencer, a power-good pair clocked behind it, and NOR3 isolation gates that hold the outputs at their OFF values while power good is low. When the logic rests in OFF with PD high in both synchroniser stages and TIMEOUT clear, it raises idle on the same edge that stops its clock, and the latch turns the header off. PD or RST_N falling clears the latch at once. The clock gate then passes CLK, power good rises on the second edge, and the logic leaves reset with its own PD synchroniser, so a wake from sleep takes two cycles (0.1 us) more than one from a powered OFF. RST_N low keeps the logic powered and in reset.
 
 Pins
 ----
@@ -444,7 +444,7 @@ Every open item stands in ``signoff/pending``, and the failures met on the way a
 - **Dead reference.** With VREF held at VDD the pump runs unregulated until TIMEOUT. VPP peaks at 3.72 V and stays above the 3.3 V rating of the hv devices for 28.6 us at fast_hot, while GATE stays at 0 V (review RV5).
 - **Reference under its range.** VREF at 0 V gives READY with VPP near 0.45 V, because the sequencer sees only vpp_ok (review RV6). The sequencer bench keeps this case as a listed miss.
 - **Stretch goals.** The hold current meets its 2 uA goal with the quiet-hold gate (1.88 uA, run G). READY comes 6.60 us after release at slow_cold against the 5 us goal. READY cannot come before the 32 cycles of CONNECT, 5.65 us after release at slow_cold, so no change to the pump reaches that goal (review RV11). The wake time meets its 5 us goal at every corner.
-- **Sleep after TIMEOUT on the cells.** The wake that ends in TIMEOUT takes 256 cycles, about 50 CPU minutes on the synthesised netlist, so the case of sleep entered after TIMEOUT clears runs outside CI (``make sequencer-timeout``, run K). In CI the cocotb bench checks it on the RTL.
+- **Sleep after TIMEOUT on the cells.** The wake that ends in TIMEOUT takes 256 cycles, about 68 CPU minutes on the synthesised netlist, so the case of sleep entered after TIMEOUT clears runs outside CI (``make sequencer-timeout``, run K). In CI the cocotb bench checks it on the RTL.
 - **CI time.** The whole CI run took 416 CPU minutes in the clean-clone CI run of commit a9ac98d (72.1 minutes on eight cores), so a two-core machine would need about 208 minutes against the 100 minute aim. The looser truncation tolerances read the hold figures beyond what the converged references allow, and a hold run that skips the wake did not start in the hold state (review RV16, design notes, Converged references).
 
 Plots

@@ -215,13 +215,13 @@ Sequencer on the kit's cells
    * - Clock gate
      - ``a21oi`` (enable low in sleep, or with clock_stop while pg is high) and ``lgcp``
    * - Power good
-     - ``nor2b`` (reset by sleep or RST_N), ``dfrbpq`` and ``dfrbp``
+     - ``inv`` on RST_N, ``nor3`` (reset by sleep or RST_N), ``dfrbpq`` and ``dfrbp``
    * - Logic reset
-     - ``nor2b`` (RST_N and pg)
+     - ``nor3`` (RST_N and pg)
    * - Isolation
-     - eight ``nor2`` with pg's complement, because the logic's outputs leave it active low
+     - eight ``nor3``, each with pg's complement on two inputs, because the logic's outputs leave it active low
 
-The header is an hv PMOS of 40 um and 0.4 um, because 20 um left 20 mV of average drop in a wake at slow_cold and 40 um leaves 8 mV. VDDSW carries 15 pF of MIM, because 7.5 pF drooped 10.1% of VDD at a clock edge at fast_hot (scratch sizing runs of ``sequencer_current``). With both, the droop is 3.2% at slow_cold and 6.3% at fast_hot, and the sequencer draws 99.8 nA in sleep at fast_hot with CLK stopped and 385 nA with CLK running (run M of the datasheet). A thin-oxide MOS capacitor would leak in ON. The isolation gates and the latch's ``nor3`` take inputs that float in sleep; each such input drives one series device with its partner off, so no crowbar current flows.
+The header is an hv PMOS of 40 um and 0.4 um, because 20 um left 20 mV of average drop in a wake at slow_cold and 40 um leaves 8 mV. VDDSW carries 15 pF of MIM, because 7.5 pF drooped 10.1% of VDD at a clock edge at fast_hot (scratch sizing runs of ``sequencer_current``). With both, the droop is 3.2% at slow_cold and 6.3% at fast_hot, and the sequencer draws 99.8 nA in sleep at fast_hot with CLK stopped and 385 nA with CLK running (run M of the datasheet). A thin-oxide MOS capacitor would leak in ON. With ``nor2`` isolation and ``nor2b`` resets the always-on cells leaked about 138 nA at fast_hot; with pg's complement on two inputs of a ``nor3`` two off PMOS sit in series in sleep, and each gate leaks 1.3 nA instead of 4.8 nA (scratch runs of ``sequencer_current``). The isolation gates and the latch's ``nor3`` take inputs that float in sleep; each such input drives one series device with its partner off, so no crowbar current flows.
 
 - **Idle lost on the last edge (RB3).** The logic's clock stops on the edge that enters OFF with PD high in both synchroniser stages and TIMEOUT clear, so idle is registered from the next state on that edge. The planted case ``tests/faults/idle_from_present_state.patch`` registers it from the present state, and the cocotb bench then fails its rule that the logic at rest must sleep (58 failed checks).
 - **Logic left powered after a reset with the clock stopped.** The first form of the latch was set by idle and pg. In the power-down bench RST_N is released while PD is high and CLK is stopped, so pg never rose and the logic stayed powered in reset: the sequencer drew 1554 nA at rest at fast_hot against 103 nA after the wake (a scratch run of the power-down bench). While pg is low the logic is held in its reset, which is the resting OFF, so the latch now reads idle as high then (the ``nor3``). RST_N released with PD high puts the logic to sleep at once, and a PD pulse that ends before pg rises does the same.
