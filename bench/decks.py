@@ -122,6 +122,23 @@ def simulate(name, deck, environment, params=None, init=None):
     return folder, text, seconds
 
 
+def limited_simulate(name, deck):
+    """Runs a deck at signoff's corner with the voltage-limited PSP103; returns the folder, vdd and CPU seconds.
+
+    The corner's and the row's parameters go last, as signoff places them in a plain deck.
+    """
+    environment = dict(os.environ)
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
+               if not environment.get(key)]
+    if missing:
+        raise RunError(f"not set: {', '.join(missing)}")
+    params = header_params(environment["SIGNOFF_HEADER"])
+    vdd = params.pop("vdd", environment["SIGNOFF_VDD"])
+    init = limited_init(Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit")
+    folder, _, seconds = simulate(name, deck, dict(environment, SIGNOFF_VDD=vdd), params, init)
+    return folder, float(vdd), seconds
+
+
 def logged(text, name):
     """Value of a 'name = number' line that ngspice printed."""
     match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)

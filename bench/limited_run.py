@@ -1,12 +1,11 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from decks import RunError, header_params, limited_init, simulate  # noqa: E402
+from decks import RunError, limited_simulate  # noqa: E402
 
 BENCHES = ["hold", "wake", "wake_late_clock", "powerdown"]
 
@@ -27,20 +26,8 @@ def main():
     parser.add_argument("--settle-us", type=float, default=4.0, help="power-down: wait after PD rises again")
     parser.add_argument("--window-us", type=float, default=100.0, help="power-down: each averaging window at rest")
     arguments = parser.parse_args()
-    environment = dict(os.environ)
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
-               if not environment.get(name)]
-    if missing:
-        raise RunError(f"not set: {', '.join(missing)}")
-
-    # The corner's and the row's parameters go last, as signoff places them in a plain deck.
-    params = header_params(environment["SIGNOFF_HEADER"])
-    vdd = params.pop("vdd", environment["SIGNOFF_VDD"])
-    init = limited_init(Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit")
-    folder, _, seconds = simulate(arguments.bench, f"bench/{arguments.bench}.sp", dict(environment, SIGNOFF_VDD=vdd),
-                                  params, init)
-
-    result = figures(arguments.bench, folder, float(vdd), arguments.settle_us * 1e-6, arguments.window_us * 1e-6)
+    folder, vdd, seconds = limited_simulate(arguments.bench, f"bench/{arguments.bench}.sp")
+    result = figures(arguments.bench, folder, vdd, arguments.settle_us * 1e-6, arguments.window_us * 1e-6)
     result["cpu_s"] = seconds
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from decks import RunError, header_params, limited_init, simulate  # noqa: E402
+from decks import RunError, limited_simulate  # noqa: E402
 from measure import MeasureError, average, crossings, next_edge, read_waveforms  # noqa: E402
 
 COLUMNS = ["clk", "pd", "ready", "timeout", "vddsw", "sleep", "i(vddseq)"]
@@ -156,18 +155,9 @@ def run(window):
     The kit's build stopped with "timestep too small" at the first CLK edge after the stopped-clock
     rest, the NaN that the limited build mends in the hold runs.
     """
-    environment = dict(os.environ)
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
-               if not environment.get(name)]
-    if missing:
-        raise RunError(f"not set: {', '.join(missing)}")
-    params = header_params(environment["SIGNOFF_HEADER"])
-    vdd = params.pop("vdd", environment["SIGNOFF_VDD"])
-    init = limited_init(Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit")
-    folder, _, seconds = simulate("sequencer_current", "bench/sequencer_current.sp",
-                                  dict(environment, SIGNOFF_VDD=vdd), params, init)
+    folder, vdd, seconds = limited_simulate("sequencer_current", "bench/sequencer_current.sp")
     time, waves = read_waveforms(folder / "sequencer_current.txt", COLUMNS)
-    result = figures(time, waves, float(vdd), window)
+    result = figures(time, waves, vdd, window)
     result["cpu_s"] = seconds
     return result
 
