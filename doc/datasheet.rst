@@ -305,21 +305,21 @@ The hold and wake figures come from PSP103 rebuilt by make from the kit's source
      - 2.83, 2.653, 0.002, never
      - schematic
      - E
-   * - Shifter delay, VDD 1.08 V, VPP 2.7 V, every edge of ten cycles from power-up (ns)
+   * - Shifter delay, VDD 1.08 V, VPP 2.7 V, every edge of ten cycles from power-up, IN from a kit buffer, without the top level's wire loads (ns)
      - at most 5
      - 
      - 1.13
      - 
      - extraction
      - F
-   * - Shifter delay at VPP 3.0 V, and at VDD 1.32 V with VPP 2.3 V, every edge (ns)
+   * - Shifter delay at VPP 3.0 V, and at VDD 1.32 V with VPP 2.3 V, every edge, IN from a kit buffer, without the top level's wire loads (ns). With the macro's NOR3 drive and wire loads the settled edges at VDD 1.32 V with VPP 2.3 V fail 5 ns.
      - at most 5
      - 
      - 1.09, 3.38
      - 
-     - schematic
+     - extraction
      - E
-   * - Shifter VPP charge per full cycle, settled (pC)
+   * - Shifter VPP charge per full cycle, settled, IN from a kit buffer, without the top level's wire loads (pC)
      - at most 0.5
      - 0.083
      - 0.123
@@ -331,7 +331,7 @@ The hold and wake figures come from PSP103 rebuilt by make from the kit's source
      - 0.16
      - 0.03
      - 0.26
-     - schematic
+     - extraction
      - E
    * - Pump VPP 10 us after start, unregulated (V)
      - at least 2.7

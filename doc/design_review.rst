@@ -248,6 +248,12 @@ The landed work of the sequencer at transistor level, the re-wake, the corner cr
      - The whole-circuit decks co-simulate the sequencer through a bench-side wrapper (``tb/sequencer_cosim.sv``) that shows RST_N high for the first picosecond, so a reset held from power-up reaches the flops as an edge, as the netlist's level-sensitive resets act. The product's RTL keeps its style. The reset test has the same case, RST_N at 0 from time 0 with no CLK edge, run through the wrapper.
      - ``wake_late_clock`` at typical (run J of the datasheet), and the reset test's case 7 (*reset*).
      - yes
+   * - RV18
+     - The datasheet's shifter rows hid that the bench drives IN from a kit buffer without the macro's wire loads, and called run E's extracted figures schematic.
+     - medium
+     - Rows state the bench's drive, load and source.
+     - None.
+     - no
 
 Review of revision B
 --------------------

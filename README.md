@@ -32,8 +32,8 @@ The figures below are a summary of the results table in `doc/datasheet.rst`, whi
 | Sleep current of the macro at rest, analog blocks and sequencer (nA) | printed | | | 127.4 | J |
 | Hold current of the macro, sequencer in ON included, 100 nA on VPP (uA) | printed | 2.15 | | | G, E |
 | Re-wake after PD at the RAMP peak, 100 nA: READY after the second release (us) | at most 10 | | | 2.83 | E |
-| Shifter delay, VDD 1.08 V, VPP 2.7 V, every edge of ten cycles, extracted (ns) | at most 5 | | 1.13 | | F |
-| Shifter VPP charge per full cycle, settled, extracted (pC) | at most 0.5 | 0.083 | 0.123 | 0.094 | F |
+| Shifter delay, VDD 1.08 V, VPP 2.7 V, every edge of ten cycles, extracted, IN from a kit buffer, without the top level's wire loads (ns) | at most 5 | | 1.13 | | F |
+| Shifter VPP charge per full cycle, settled, extracted, IN from a kit buffer, without the top level's wire loads (pC) | at most 0.5 | 0.083 | 0.123 | 0.094 | F |
 | Model wake time against the transistors (%) | at most 15 | 1.55 | 3.61 | 0.17 | G |
 
 All 36 hold runs of run G ran through, so both mismatch rows come from all 30 runs with mismatch. Against converged references at reltol 1e-5 (run H), the hold figures carry a numerical uncertainty of about 2% on the current, which reads low, 8 mV on VPP and one clock cycle on READY (datasheet, Results). The open items, including every row not met yet and every part not built yet, are listed in `signoff/pending`. The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
