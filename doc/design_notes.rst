@@ -835,7 +835,7 @@ Run time
 
 The clean-clone CI run of commit a9ac98d (run G of the datasheet), the first with the quiet-hold gate, ran on eight cores with an empty HOME in 72.1 minutes and took 416 CPU minutes (24,823 s user and 148 s system, from ``time``). The 36 hold runs took 323 of them, by the CPU time each prints: 1067, 1126 and 919 s for the 100 nA runs at typical, slow_cold and fast_hot, 508, 570 and 439 s for the nominal 1 uA runs, and 4851, 5562 and 4323 s for the ten runs with mismatch at each corner (386 to 616 s a run). A two-core machine would need about 208 minutes, against the 100 minute aim and the 200 CPU-minute budget of revision B; the levers tried are in Converged references and ``doc/attempts``, and the two-core run was not timed. The table below is from run A, before the gate.
 
-The clean-clone CI run of commit 9024608, with the sleep switch, ran on eight cores with an empty HOME in 111.1 minutes and took 683 CPU minutes (40,824 s user and 182 s system, from ``time``). The 36 hold runs took 450 of them, by the CPU time each prints: 1257, 1344 and 1161 s for the 100 nA runs at typical, slow_cold and fast_hot, 629, 739 and 574 s for the nominal 1 uA runs, and 6269, 8133 and 6883 s for the ten runs with mismatch at each corner (574 to 889 s a run). The three ``sequencer_current`` runs took 5058 s and the power-down run 1690 s. Half the sum, 342 minutes, is over 95 minutes, so the two-core run was not timed; a two-core machine would need about 342 minutes.
+The clean-clone CI run of commit 4725097, with the sleep switch, in a clone beside a copy of the shared folder with an empty HOME and CI set, ran on eight cores in 97.5 minutes and took 599 CPU minutes (35,800 s user and 151 s system, from ``time``). The 36 hold runs took 385 of them, by the CPU time each prints: 1165, 1216 and 1005 s for the 100 nA runs at typical, slow_cold and fast_hot, 550, 622 and 485 s for the nominal 1 uA runs, and 5424, 6864 and 5755 s for the ten runs with mismatch at each corner (493 to 754 s a run). The three ``sequencer_current`` runs took 4670 s and the power-down run 1554 s. Half the sum, 300 minutes, is over 95 minutes, so the two-core run was not timed; a two-core machine would need about 300 minutes.
 
 Each bench runs single-threaded. The times below come from the clean-clone CI run of commit 6b55b44 (run A of the datasheet), which ran under ``taskset -c 0-5``, so signoff ran six runs at a time, one a core. The hold bench prints the CPU time of its ngspice run. For the plain decks the time is the wall time of the run folder, from its command file to its last written file, which is close to the CPU time with one run a core.
 
